@@ -1,0 +1,1 @@
+"""desgap: sizing and layout of bandgap references on IHP SG13G2."""

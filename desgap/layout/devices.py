@@ -6,6 +6,7 @@ from desgap import kit
 
 LIBRARY = "SG13_dev"
 DBU = 0.001
+GRID = 0.005
 
 
 def load_library():
@@ -43,8 +44,13 @@ def pcell(layout, name, **params):
     return cell
 
 
+def snap(value):
+    """The nearest point of the kit's 5 nm drawing grid."""
+    return round(value / GRID) * GRID
+
+
 def um(value):
-    return int(round(value / DBU))
+    return int(round(snap(value) / DBU))
 
 
 def box(x1, y1, x2, y2):
@@ -57,6 +63,12 @@ def layer(layout, spec):
 
 def rect(cell, spec, x1, y1, x2, y2):
     cell.shapes(layer(cell.layout(), spec)).insert(box(x1, y1, x2, y2))
+
+
+def square(cell, spec, x, y, size):
+    """A square of `size` centred on the grid point nearest (x, y), as vias need."""
+    x, y = snap(x), snap(y)
+    rect(cell, spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def label(cell, spec, text, x, y):

@@ -1,0 +1,62 @@
+import argparse
+import sys
+from pathlib import Path
+
+from desgap import design, kit
+from desgap.layout import devices, npn_array
+
+GENERATOR = "desgap netlist"
+
+
+def cells(values):
+    """The array cells of the block: name, netlist writer and layout drawer."""
+    npn_plan = npn_array.plan(values["units"])
+    return {
+        "bg_npn": (
+            lambda: npn_array.netlist(npn_plan, f"`{GENERATOR}` from designs/bandgap.json"),
+            lambda layout: npn_array.draw(layout, npn_plan)[0],
+        ),
+    }
+
+
+def write_netlists(values, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, (netlist, _) in cells(values).items():
+        (folder / f"{name}.spice").write_text(netlist())
+        print(f"wrote {folder / name}.spice")
+
+
+def write_layouts(values, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, (_, draw) in cells(values).items():
+        layout = devices.new_layout()
+        cell = draw(layout)
+        box = cell.dbbox()
+        layout.write(str(folder / f"{name}.gds"))
+        print(f"wrote {folder / name}.gds, {box.width():.2f} x {box.height():.2f} um")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="desgap")
+    parser.add_argument("--design", default=str(design.DEFAULT))
+    steps = parser.add_subparsers(dest="step", required=True)
+    step = steps.add_parser("netlist", help="write the cells' schematic netlists")
+    step.add_argument("--out", default="netlist")
+    step = steps.add_parser("layout", help="draw the cells' layouts")
+    step.add_argument("--out", default="build/gds")
+    args = parser.parse_args(argv)
+
+    try:
+        values = design.load(args.design)
+        if args.step == "netlist":
+            write_netlists(values, Path(args.out))
+        elif args.step == "layout":
+            write_layouts(values, Path(args.out))
+    except (design.DesignError, kit.KitError, ValueError) as error:
+        print(f"desgap {args.step}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

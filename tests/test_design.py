@@ -1,0 +1,56 @@
+import json
+
+import pytest
+
+from desgap import design, kit
+
+
+def write(tmp_path, data):
+    path = tmp_path / "bandgap.json"
+    path.write_text(data if isinstance(data, str) else json.dumps(data))
+    return path
+
+
+GOOD = {"kit": "ihp-sg13g2", "npn": {"units": 24}, "resistors": {"r1_ohm": 11000, "ratio": 7.45}}
+
+
+def test_committed_design_loads():
+    values = design.load()
+    assert values["units"] == 24
+    assert values["ratio"] == 7.45
+    assert "hand-written" in values["source"]
+
+
+def test_wrong_kit_refused(tmp_path):
+    with pytest.raises(kit.KitError, match="nokit"):
+        design.load(write(tmp_path, dict(GOOD, kit="nokit")))
+    with pytest.raises(kit.KitError):
+        kit.kit_root("nokit")
+
+
+def test_missing_kit_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kit.KitError, match="PDK_ROOT"):
+        kit.kit_root()
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(design.DesignError, match="no such"):
+        design.load(tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize(
+    "data",
+    [
+        "{ not json",
+        "[1, 2]",
+        dict(GOOD, npn={}),
+        dict(GOOD, npn={"units": 2.5}),
+        dict(GOOD, resistors={"r1_ohm": "11k", "ratio": 7.45}),
+        dict(GOOD, resistors={"r1_ohm": 11000}),
+        dict(GOOD, resistors={"r1_ohm": 11000, "ratio": float("nan")}),
+    ],
+)
+def test_garbled_design_fails(tmp_path, data):
+    with pytest.raises(design.DesignError):
+        design.load(write(tmp_path, data))

@@ -1,0 +1,31 @@
+# desgap
+
+desgap sizes and lays out low-noise bandgap references on IHP SG13G2. The first block is a Brokaw-style reference with an error amplifier and a start-up circuit, built from sg13_hv MOS devices at 3.3 V, diode-connected npn13G2 units and rppd resistors. The plan is in the project's architecture document, and the specification is the locked table in signoff/bandgap.limits.toml.
+
+## Set-up
+
+The tools come from the machine: Python 3.11 with the klayout and numpy packages, ngspice, Magic, Netgen and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. The project also needs `signoff`, the sign-off command, which runs the kit's DRC and LVS, extracts parasitics and holds every testbench figure against the table. Install the package with `python3 -m pip install -e '.[test]'`.
+
+    make          # build every netlist and layout from designs/bandgap.json
+    make test     # unit tests, then `signoff run signoff/bandgap.toml`, then signoff/pending
+
+Only a last signoff line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row of the specification that is not met and every part that is not built yet.
+
+## Steps
+
+| Command | Reads | Writes |
+|---|---|---|
+| `desgap netlist --out DIR` | designs/bandgap.json | DIR/bg_npn.spice, DIR/bg_res.spice |
+| `desgap layout --out DIR` | designs/bandgap.json | DIR/bg_npn.gds, DIR/bg_res.gds |
+| `desgap rules` | build/gds | the own guard ring check of every array cell |
+
+`make` writes the netlists to build/netlist. The committed copies in netlist/ are the schematics that signoff checks, and signoff fails when they differ from a fresh build, so after a change to the design or a generator run `make views` and commit netlist/.
+
+## Cells
+
+| Cell | Contents | Ports |
+|---|---|---|
+| bg_npn | npn13G2 units of Q1 (n), Q2 (8n) and Q3 (n) on one point-symmetric grid, a ring of dummy units and a ptap guard ring | Q1, Q2, Q3 (collector and base of each device), VSS |
+| bg_res | identical rppd units for R1 and R2 on one centroid, dummy units at the row ends and a ptap guard ring | r1a, r1b, r2a, r2b, VSS |
+
+designs/bandgap.json holds n, R1 and R2/R1. Until the sizing step exists it holds the plan's starting values, and it says so.

@@ -1,7 +1,7 @@
 PYTHON ?= python3
 DESIGN ?= designs/bandgap.json
 
-.PHONY: all netlist views layout test unit signoff clean
+.PHONY: all netlist views layout rules test unit signoff clean
 
 all: netlist layout
 
@@ -15,13 +15,16 @@ views: netlist
 layout:
 	$(PYTHON) -m desgap.cli --design $(DESIGN) layout --out build/gds
 
+rules: layout
+	$(PYTHON) -m desgap.cli --design $(DESIGN) rules --gds build/gds --out build/rules
+
 unit:
 	$(PYTHON) -m pytest -q
 
 signoff: all
 	signoff run signoff/bandgap.toml; status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-test: unit signoff
+test: unit rules signoff
 
 clean:
 	rm -rf build

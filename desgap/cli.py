@@ -4,8 +4,12 @@ from pathlib import Path
 
 from desgap import design, kit
 from desgap.layout import devices, npn_array
+from desgap.rules import guard_ring
 
 GENERATOR = "desgap netlist"
+
+# tap type and supply of each cell's guard ring
+RINGS = {"bg_npn": ("p", "VSS"), "bg_res": ("p", "VSS")}
 
 
 def cells(values):
@@ -36,6 +40,15 @@ def write_layouts(values, folder):
         print(f"wrote {folder / name}.gds, {box.width():.2f} x {box.height():.2f} um")
 
 
+def check_rules(values, folder, reports):
+    status = 0
+    for name in cells(values):
+        tap, net = RINGS[name]
+        arguments = [str(folder / f"{name}.gds"), f"{name}:{tap}:{net}", "--json", str(reports / f"{name}.rings.json")]
+        status = max(status, guard_ring.main(arguments))
+    return status
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="desgap")
     parser.add_argument("--design", default=str(design.DEFAULT))
@@ -44,6 +57,9 @@ def main(argv=None):
     step.add_argument("--out", default="netlist")
     step = steps.add_parser("layout", help="draw the cells' layouts")
     step.add_argument("--out", default="build/gds")
+    step = steps.add_parser("rules", help="run the own layout rule checks on the drawn cells")
+    step.add_argument("--gds", default="build/gds")
+    step.add_argument("--out", default="build/rules")
     args = parser.parse_args(argv)
 
     try:
@@ -52,6 +68,8 @@ def main(argv=None):
             write_netlists(values, Path(args.out))
         elif args.step == "layout":
             write_layouts(values, Path(args.out))
+        elif args.step == "rules":
+            return check_rules(values, Path(args.gds), Path(args.out))
     except (design.DesignError, kit.KitError, ValueError) as error:
         print(f"desgap {args.step}: {error}", file=sys.stderr)
         return 1

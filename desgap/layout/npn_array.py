@@ -214,8 +214,6 @@ def draw(layout, npn_plan, name="bg_npn"):
     for r in range(-1, rows + 1):
         y = r * PITCH_Y
         rect(cell, L.METAL2, left - RING_WIDTH, y - RAIL_HALF, right + RING_WIDTH, y + RAIL_HALF)
-        for x in (left - RING_WIDTH / 2, right + RING_WIDTH / 2):
-            square(cell, L.VIA1, x, y, VIA)
 
     # buses above the top dummy row, one a device
     top_dummies = rows * PITCH_Y + UNIT_TOP
@@ -234,14 +232,17 @@ def draw(layout, npn_plan, name="bg_npn"):
         rect(cell, L.METAL3, x - TRACK_WIDTH / 2, y0 - VIA_PAD / 2, x + TRACK_WIDTH / 2, y1 + BUS_WIDTH / 2)
         square(cell, L.VIA2, x, y1, VIA)
 
-    # ptap guard ring around dummies and buses
-    bottom = -PITCH_Y + UNIT_BOTTOM - RING_GAP
-    top = bus_y[DEVICES[-1]] + BUS_WIDTH / 2 + RING_GAP
-    ring = rings.draw_ring(cell, (left, bottom, right, top), tap="p", width=RING_WIDTH)
-
     # port labels
     for device, y in bus_y.items():
         label(cell, L.METAL2_LABEL, device, bus_left + 0.5, y)
+
+    # ptap guard ring around dummies and buses, tied to every emitter rail
+    bottom = -PITCH_Y + UNIT_BOTTOM - RING_GAP
+    top = bus_y[DEVICES[-1]] + BUS_WIDTH / 2 + RING_GAP
+    ring = rings.draw_ring(cell, (left, bottom, right, top), tap="p", width=RING_WIDTH)
+    for r in range(-1, rows + 1):
+        for x in (left - RING_WIDTH / 2, right + RING_WIDTH / 2):
+            square(cell, L.VIA1, x, r * PITCH_Y, VIA)
     label(cell, L.METAL1_LABEL, "VSS", left - RING_WIDTH / 2, (bottom + top) / 2)
     return cell, ring, placed
 

@@ -108,3 +108,20 @@ def test_schematic_has_one_instance_a_unit():
     assert not any(" m=" in line.lower() for line in instances)
     assert all("Nx=1" in line for line in instances)
     assert sum(line.split()[1:3] == ["Q2", "Q2"] for line in instances) == 192
+
+
+def test_second_moments_match_q2():
+    npn_plan = npn_array.plan(24)
+    cx, cy = npn_plan.centre()
+
+    def moments(device):
+        points = npn_plan.positions(device)
+        return (
+            sum((x - cx) ** 2 for x, _ in points) / len(points),
+            sum((y - cy) ** 2 for _, y in points) / len(points),
+        )
+
+    reference = moments("Q2")
+    for device in ("Q1", "Q3"):
+        for value, target in zip(moments(device), reference):
+            assert abs(value - target) / target < 0.02

@@ -101,6 +101,73 @@ def _spread(pairs, chosen, take):
     return picked
 
 
+def _balance(grid, fixed, passes=50):
+    """Swap mirrored pairs between Q1 or Q3 and Q2 while that brings the second moments together.
+
+    A common centroid cancels a linear gradient only. Matching each device's mean squared distance
+    from the centre, in x and in y, to Q2's also cancels most of a bowl-shaped one, such as the
+    heat of a neighbouring block. Touching units of Q1 or Q3 cost a little, which keeps them spread.
+    """
+    rows, columns = len(grid), len(grid[0])
+    middle_r, middle_c = (rows - 1) / 2, (columns - 1) / 2
+    pairs = {"Q1": [], "Q2": [], "Q3": []}
+    seen = set(fixed)
+    for r in range(rows):
+        for c in range(columns):
+            device = grid[r][c]
+            mate = (rows - 1 - r, columns - 1 - c)
+            if device in pairs and (r, c) not in seen and mate != (r, c):
+                seen.update({(r, c), mate})
+                pairs[device].append(((r, c), mate))
+
+    def cost():
+        moments = {}
+        for device in DEVICES:
+            cells = [(r, c) for r in range(rows) for c in range(columns) if grid[r][c] == device]
+            moments[device] = (
+                sum(((c - middle_c) * PITCH_X) ** 2 for r, c in cells) / len(cells),
+                sum(((r - middle_r) * PITCH_Y) ** 2 for r, c in cells) / len(cells),
+            )
+        total = 0.0
+        for device in ("Q1", "Q3"):
+            for axis in (0, 1):
+                reference = moments["Q2"][axis] or 1.0
+                total += ((moments[device][axis] - reference) / reference) ** 2
+        touching = sum(
+            1
+            for r in range(rows)
+            for c in range(columns)
+            if grid[r][c] in ("Q1", "Q3")
+            for dr, dc in ((0, 1), (1, 0))
+            if r + dr < rows and c + dc < columns and grid[r + dr][c + dc] == grid[r][c]
+        )
+        return total + 0.002 * touching
+
+    def swap(a, b, device_a, device_b):
+        for r, c in a:
+            grid[r][c] = device_b
+        for r, c in b:
+            grid[r][c] = device_a
+
+    best = cost()
+    for _ in range(passes):
+        improved = False
+        for device in ("Q1", "Q3"):
+            for i, small in enumerate(pairs[device]):
+                for j, large in enumerate(pairs["Q2"]):
+                    swap(small, large, device, "Q2")
+                    trial = cost()
+                    if trial < best - 1e-12:
+                        best = trial
+                        pairs[device][i], pairs["Q2"][j] = large, small
+                        small = large
+                        improved = True
+                    else:
+                        swap(large, small, device, "Q2")
+        if not improved:
+            break
+
+
 def plan(units):
     """Place Q1 (n), Q2 (8n) and Q3 (n) units on one point-symmetric grid.
 
@@ -148,6 +215,7 @@ def plan(units):
     for pair in pairs:
         for r, c in pair:
             grid[r][c] = "Q2"
+    _balance(grid, fixed=chosen[:2] if units % 2 else [])
     if centre:
         raise AssertionError("the centre cell of an odd grid was left unassigned")
 

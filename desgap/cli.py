@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from desgap import design, kit
-from desgap.layout import devices, npn_array
+from desgap.layout import devices, npn_array, resistor_array
 from desgap.rules import guard_ring
 
 GENERATOR = "desgap netlist"
@@ -14,11 +14,17 @@ RINGS = {"bg_npn": ("p", "VSS"), "bg_res": ("p", "VSS")}
 
 def cells(values):
     """The array cells of the block: name, netlist writer and layout drawer."""
+    command = f"`{GENERATOR}` from designs/bandgap.json"
     npn_plan = npn_array.plan(values["units"])
+    resistor_plan = resistor_array.plan(values["r1_ohm"], values["ratio"])
     return {
         "bg_npn": (
-            lambda: npn_array.netlist(npn_plan, f"`{GENERATOR}` from designs/bandgap.json"),
+            lambda: npn_array.netlist(npn_plan, command),
             lambda layout: npn_array.draw(layout, npn_plan)[0],
+        ),
+        "bg_res": (
+            lambda: resistor_array.netlist(resistor_plan, command),
+            lambda layout: resistor_array.draw(layout, resistor_plan)[0],
         ),
     }
 

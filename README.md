@@ -17,7 +17,7 @@ Only a last signoff line of SIGNOFF PASS means signed off. SIGNOFF OPEN means th
 |---|---|---|
 | `desgap netlist --out DIR` | designs/bandgap.json | DIR/bg_npn.spice, DIR/bg_res.spice |
 | `desgap layout --out DIR` | designs/bandgap.json | DIR/bg_npn.gds, DIR/bg_res.gds |
-| `desgap rules` | build/gds | the own guard ring check of every array cell |
+| `desgap rules` | build/gds | build/rules, the own guard ring check of every array cell |
 
 `make` writes the netlists to build/netlist. The committed copies in netlist/ are the schematics that signoff checks, and signoff fails when they differ from a fresh build, so after a change to the design or a generator run `make views` and commit netlist/.
 
@@ -25,7 +25,7 @@ Only a last signoff line of SIGNOFF PASS means signed off. SIGNOFF OPEN means th
 
 | Cell | Contents | Ports |
 |---|---|---|
-| bg_npn | npn13G2 units of Q1 (n), Q2 (8n) and Q3 (n) on one point-symmetric grid, a ring of dummy units and a ptap guard ring | Q1, Q2, Q3 (collector and base of each device), VSS |
-| bg_res | identical rppd units for R1 and R2 on one centroid, dummy units at the row ends and a ptap guard ring | r1a, r1b, r2a, r2b, VSS |
+| bg_npn | npn13G2 units of Q1 (n), Q2 (8n) and Q3 (n) on one point-symmetric grid, with the second moments of Q1 and Q3 matched to Q2's, a ring of dummy units and a ptap guard ring | Q1, Q2, Q3 (collector and base of each device), VSS |
+| bg_res | identical straight rppd units for R1 and R2 in series and parallel strings on one centroid, the ratio drawn within 0.02, dummy units at the row ends and a ptap guard ring | r1a, r1b, r2a, r2b, VSS |
 
 designs/bandgap.json holds n, R1 and R2/R1. Until the sizing step exists it holds the plan's starting values, and it says so.

@@ -121,7 +121,7 @@ class Simulator:
     """Batch ngspice in run folders below `root`, at most `jobs` at once and `runs` in all."""
 
     def __init__(self, root, jobs=None, runs=10000):
-        self.root = Path(root)
+        self.root = Path(root).resolve()
         self.jobs = max(1, jobs or os.cpu_count() or 1)
         self.runs = runs
         self.started = 0

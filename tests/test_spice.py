@@ -54,6 +54,15 @@ def test_batch_fails_with_any_run(simulator):
         simulator.run_all(decks)
 
 
+def test_relative_root_loads_osdi(tmp_path, monkeypatch):
+    # ngspice reads the start-up file from inside the run folder, so a relative root must still reach it
+    monkeypatch.chdir(tmp_path)
+    simulator = spice.Simulator("runs", jobs=1, runs=1)
+    body = "Vd d 0 1\nVg g 0 1\nXM1 d g 0 0 sg13_hv_nmos w=1u l=1u ng=1"
+    result = simulator.run("hv", deck(body, 'op\nlet id = -i(Vd)\necho "id = $&id"'), expect=["id"])
+    assert result.figures["id"] > 1e-6
+
+
 def test_no_ngspice(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(spice.SpiceError, match="not on PATH"):

@@ -1,27 +1,35 @@
 PYTHON ?= python3
 DESIGN ?= designs/bandgap.json
+DESGAP = $(PYTHON) -m desgap.cli --design $(DESIGN)
 
-.PHONY: all netlist views layout rules test unit signoff clean
+.PHONY: all build tables netlist views layout rules test unit signoff clean
 
-all: netlist layout
+# the main job: kit tables, then every netlist and layout
+all: tables build
+
+# what CI rebuilds from the committed design
+build: netlist layout
+
+tables:
+	$(DESGAP) tables --out build/gmid
 
 # build/netlist is what signoff compares with the committed netlist/
 netlist:
-	$(PYTHON) -m desgap.cli --design $(DESIGN) netlist --out build/netlist
+	$(DESGAP) netlist --out build/netlist
 
 views: netlist
 	cp build/netlist/*.spice netlist/
 
 layout:
-	$(PYTHON) -m desgap.cli --design $(DESIGN) layout --out build/gds
+	$(DESGAP) layout --out build/gds
 
 rules: layout
-	$(PYTHON) -m desgap.cli --design $(DESIGN) rules --gds build/gds --out build/rules
+	$(DESGAP) rules --gds build/gds --out build/rules
 
 unit:
 	$(PYTHON) -m pytest -q
 
-signoff: all
+signoff: build
 	signoff run signoff/bandgap.toml; status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: unit rules signoff

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from desgap import design, kit
+from desgap import design, gmid, kit, netlist
 from desgap.layout import devices, npn_array, resistor_array
 from desgap.rules import guard_ring
 
@@ -31,9 +31,11 @@ def cells(values):
 
 def write_netlists(values, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    for name, (netlist, _) in cells(values).items():
-        (folder / f"{name}.spice").write_text(netlist())
+    for name, (text, _) in cells(values).items():
+        (folder / f"{name}.spice").write_text(text())
         print(f"wrote {folder / name}.spice")
+    (folder / "bandgap.spice").write_text(netlist.block(values, f"`{GENERATOR}` from designs/bandgap.json"))
+    print(f"wrote {folder / 'bandgap'}.spice")
 
 
 def write_layouts(values, folder):
@@ -63,10 +65,17 @@ def main(argv=None):
     step.add_argument("--out", default="netlist")
     step = steps.add_parser("layout", help="draw the cells' layouts")
     step.add_argument("--out", default="build/gds")
+    step = steps.add_parser("tables", help="extract the gm/ID tables of the HV MOS devices")
+    step.add_argument("--out", default="build/gmid")
+    step.add_argument("--jobs", type=int)
     step = steps.add_parser("rules", help="run the own layout rule checks on the drawn cells")
     step.add_argument("--gds", default="build/gds")
     step.add_argument("--out", default="build/rules")
     args = parser.parse_args(argv)
+
+    if args.step == "tables":
+        jobs = ["--jobs", str(args.jobs)] if args.jobs else []
+        return gmid.main(["extract", "--out", args.out, *jobs])
 
     try:
         values = design.load(args.design)

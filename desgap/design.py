@@ -5,6 +5,7 @@ from pathlib import Path
 from desgap import kit
 
 DEFAULT = Path("designs/bandgap.json")
+DEVICE_TYPES = ("pmos", "nmos", "cmim")
 
 
 class DesignError(ValueError):
@@ -39,4 +40,27 @@ def load(path=DEFAULT):
         "units": _number(data.get("npn"), path, "units", whole=True),
         "r1_ohm": _number(data.get("resistors"), path, "r1_ohm"),
         "ratio": _number(data.get("resistors"), path, "ratio"),
+        "devices": _devices(data.get("devices"), path),
     }
+
+
+def _devices(table, path):
+    if not isinstance(table, dict) or not table:
+        raise DesignError(f"{path}: no devices")
+    devices = {}
+    for name, entry in table.items():
+        where = f"{path}: {name}"
+        if not isinstance(entry, dict) or entry.get("type") not in DEVICE_TYPES:
+            raise DesignError(f"{where}: type must be one of {', '.join(DEVICE_TYPES)}")
+        device = {"type": entry["type"]}
+        for key in ("w", "l"):
+            device[key] = _number(entry, where, key)
+            if device[key] <= 0:
+                raise DesignError(f"{where}: {key} must be positive")
+        for key in ("ng", "units", "series"):
+            if key in entry:
+                device[key] = _number(entry, where, key, whole=True)
+                if device[key] < 1:
+                    raise DesignError(f"{where}: {key} must be at least 1")
+        devices[name] = device
+    return devices

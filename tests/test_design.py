@@ -11,7 +11,12 @@ def write(tmp_path, data):
     return path
 
 
-GOOD = {"kit": "ihp-sg13g2", "npn": {"units": 24}, "resistors": {"r1_ohm": 11000, "ratio": 7.45}}
+GOOD = {
+    "kit": "ihp-sg13g2",
+    "npn": {"units": 24},
+    "resistors": {"r1_ohm": 11000, "ratio": 7.45},
+    "devices": {"MA": {"type": "pmos", "w": 7, "l": 5}},
+}
 
 
 def test_committed_design_loads():
@@ -52,5 +57,24 @@ def test_missing_file_fails(tmp_path):
     ],
 )
 def test_garbled_design_fails(tmp_path, data):
+    with pytest.raises(design.DesignError):
+        design.load(write(tmp_path, data))
+
+
+@pytest.mark.parametrize(
+    "devices",
+    [
+        None,
+        {},
+        {"MA": {"type": "jfet", "w": 1, "l": 1}},
+        {"MA": {"type": "pmos", "w": -1, "l": 1}},
+        {"MA": {"type": "pmos", "w": 1, "l": 1, "units": 0}},
+        {"MA": {"type": "pmos", "w": 1}},
+    ],
+)
+def test_garbled_devices_fail(tmp_path, devices):
+    data = dict(GOOD, devices=devices)
+    if devices is None:
+        del data["devices"]
     with pytest.raises(design.DesignError):
         design.load(write(tmp_path, data))

@@ -2,10 +2,19 @@ PYTHON ?= python3
 DESIGN ?= designs/bandgap.json
 DESGAP = $(PYTHON) -m desgap.cli --design $(DESIGN)
 
-.PHONY: all build tables netlist views layout rules test unit signoff clean
+.PHONY: all build relations tables size noise netlist views layout rules test unit signoff clean
 
-# the main job: kit tables, then every netlist and layout
-all: tables build
+# the main job: relations and tables from the kit, sizing, then every netlist and layout
+all: relations tables size views build noise
+
+relations:
+	$(DESGAP) relations --out build/relations.json --doc doc/relations.rst
+
+size: tables relations
+	$(DESGAP) size --tables build/gmid --relations build/relations.json --report build/bandgap/sizing.json
+
+noise: netlist
+	$(DESGAP) noise --netlist build/netlist/bandgap.spice --out build/bandgap/noise.json
 
 # what CI rebuilds from the committed design
 build: netlist layout

@@ -1,4 +1,5 @@
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -57,6 +58,25 @@ def check_rules(values, folder, reports):
     return status
 
 
+def size(args):
+    from desgap import spec
+    from desgap.sizing import block
+
+    try:
+        relations = json.loads(Path(args.relations).read_text())
+    except (FileNotFoundError, json.JSONDecodeError) as error:
+        print(f"desgap size: {args.relations}: {error}; run `desgap relations` first", file=sys.stderr)
+        return 1
+    sizer = block.Sizer(spec.load(), args.tables, relations, jobs=args.jobs)
+    values, report = sizer.run({"i0": 5e-6})
+    block.write_design(values, args.design, "desgap size")
+    path = Path(args.report)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(report, indent=2, default=str) + "\n")
+    print(f"wrote {args.design} and {path}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="desgap")
     parser.add_argument("--design", default=str(design.DEFAULT))
@@ -65,17 +85,52 @@ def main(argv=None):
     step.add_argument("--out", default="netlist")
     step = steps.add_parser("layout", help="draw the cells' layouts")
     step.add_argument("--out", default="build/gds")
+    step = steps.add_parser("relations", help="recompute the reference documents' relations from the kit")
+    step.add_argument("--out", default="build/relations.json")
+    step.add_argument("--doc", default="doc/relations.rst")
+    step.add_argument("--jobs", type=int)
+    step = steps.add_parser("noise", help="rank the noise contributors of the block's schematic at 10 kHz")
+    step.add_argument("--netlist", default="netlist/bandgap.spice")
+    step.add_argument("--out", default="build/bandgap/noise.json")
     step = steps.add_parser("tables", help="extract the gm/ID tables of the HV MOS devices")
     step.add_argument("--out", default="build/gmid")
     step.add_argument("--jobs", type=int)
+    step = steps.add_parser("size", help="size the block from the specification and the gm/ID tables")
+    step.add_argument("--tables", default="build/gmid")
+    step.add_argument("--report", default="build/bandgap/sizing.json")
+    step.add_argument("--relations", default="build/relations.json")
+    step.add_argument("--jobs", type=int)
+    step = steps.add_parser("datasheet", help="write doc/bandgap.rst from the sizing, noise and signoff reports")
+    step.add_argument("--out", default="doc/bandgap.rst")
     step = steps.add_parser("rules", help="run the own layout rule checks on the drawn cells")
     step.add_argument("--gds", default="build/gds")
     step.add_argument("--out", default="build/rules")
     args = parser.parse_args(argv)
 
+    if args.step == "relations":
+        from desgap import relations
+
+        jobs = ["--jobs", str(args.jobs)] if args.jobs else []
+        return relations.main(["--out", args.out, "--doc", args.doc, *jobs])
+    if args.step == "noise":
+        from desgap import noise
+
+        return noise.main(["--netlist", args.netlist, "--all-corners", "--out", args.out])
     if args.step == "tables":
         jobs = ["--jobs", str(args.jobs)] if args.jobs else []
         return gmid.main(["extract", "--out", args.out, *jobs])
+
+    if args.step == "size":
+        return size(args)
+    if args.step == "datasheet":
+        from desgap import datasheet
+
+        try:
+            print(f"wrote {datasheet.write(args.out)}")
+        except datasheet.DatasheetError as error:
+            print(f"desgap datasheet: {error}", file=sys.stderr)
+            return 1
+        return 0
 
     try:
         values = design.load(args.design)

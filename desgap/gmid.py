@@ -91,6 +91,17 @@ FIXTURE = Grid(
     vgs_step=0.02,
 )
 
+# the operating points that the amplifier sizing reads at its default targets, for its tests
+SIZING = Grid(
+    devices=(kit.NMOS, kit.PMOS),
+    processes=("tt",),
+    temperatures=(27.0, 125.0),
+    lengths={kit.NMOS: (10.0, 20.0), kit.PMOS: (3.0, 10.0)},
+    vds=(0.5, 0.8, 2.2),
+    vgs_stop=2.0,
+    vgs_step=0.02,
+)
+
 
 def model_range(device, lengths):
     low, high = MODEL_LENGTHS[device]
@@ -404,6 +415,7 @@ def main(argv=None):
     command.add_argument("--jobs", type=int, default=None, help="parallel runs (default all cores)")
     command.add_argument("--work", default="build/gmid-runs", help="folder of the run folders")
     command.add_argument("--fixture", action="store_true", help="the small test table: nmos, tt, 27 C, two lengths")
+    command.add_argument("--sizing-fixture", action="store_true", help="the tables that the amplifier sizing tests read")
     command = commands.add_parser("lookup", help="print the table values at one point")
     command.add_argument("--table", default="build/gmid")
     command.add_argument("--device", default=kit.NMOS, choices=(kit.NMOS, kit.PMOS))
@@ -417,7 +429,7 @@ def main(argv=None):
 
     try:
         if args.command == "extract":
-            grid = FIXTURE if args.fixture else FULL
+            grid = SIZING if args.sizing_fixture else FIXTURE if args.fixture else FULL
             text = shlex.join(["python3", "-m", "desgap.gmid", *argv])
             written, runs = extract(args.out, grid, args.jobs, args.work, text)
             for path in written:

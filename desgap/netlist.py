@@ -15,10 +15,10 @@ CELLS = {
         ],
     ),
     "bg_amp": (
-        "VSS tail x y pg",
+        "VDD VSS tail x y pg",
         [
-            ("MP1", "d1 x tail tail"),
-            ("MP2", "o1 y tail tail"),
+            ("MP1", "d1 x tail VDD"),
+            ("MP2", "o1 y tail VDD"),
             ("MN1", "d1 d1 VSS VSS"),
             ("MN2", "o1 d1 VSS VSS"),
             ("M2", "pg o1 VSS VSS"),
@@ -37,7 +37,7 @@ CELLS = {
 
 TOP = [
     "Xmirror VDD pg x y VREF tail bg_mirror",
-    "Xamp VSS tail x y pg bg_amp",
+    "Xamp VDD VSS tail x y pg bg_amp",
     "Xnpn x e2 e3 VSS bg_npn",
     "Xres y e2 VREF e3 VSS bg_res",
     "Xstartup VDD VSS pg bg_startup",

@@ -8,7 +8,7 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from desgap import kit, spice
+from desgap import benches, kit, spice
 
 FREQUENCY = 1e4
 TOP = "bandgap"
@@ -17,6 +17,8 @@ SPECTRUM = "spectrum.txt"
 CLOSURE = 0.01
 WORST_TEMP = 125.0
 LOADS = ("1p", "10p")
+# the starting guess of the operating point, as in benches/noise.sp
+PG_BELOW_VDD = 1.2
 PARTS = ("flicker", "thermal", "shot", "unsplit")
 
 FLICKER_WORDS = ("flicker", "1overf", "1/f")
@@ -318,10 +320,12 @@ def deck(text, corner, temp, cload):
     return (
         f"desgap noise: contributions at vref at {FREQUENCY:g} Hz\n"
         f"{models}\n"
+        f".option {benches.options()}\n"
         f".temp {temp:g}\n"
         f"{text}\n"
         f"VDD vdd 0 dc {corner.vdd:g} ac 1\n"
         f"Xdut vdd 0 vref {TOP}\n"
+        f".nodeset v(xdut.pg)={corner.vdd - PG_BELOW_VDD:g} v(xdut.x)=0.6 v(xdut.y)=0.6\n"
         f"CL vref 0 {farads(cload):.6g}\n"
         ".control\n"
         f"noise v(vref) VDD lin 1 {FREQUENCY:g} {FREQUENCY:g} 1\n"

@@ -46,9 +46,9 @@ def parse_number(text):
     return value
 
 
-def parse_figures(text, where):
-    """Every `name = number` line; a name printed twice or a value that is no number is an error."""
-    figures = {}
+def parse_values(text, where):
+    """Every `name = number` line as {name: [values in printed order]}; a value that is no number is an error."""
+    values = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
         if not match:
@@ -58,9 +58,17 @@ def parse_figures(text, where):
             number = parse_number(value)
         except ValueError as error:
             raise SpiceError(f"{where}: {name} = {value}: {error}") from None
-        if name in figures:
+        values.setdefault(name, []).append(number)
+    return values
+
+
+def parse_figures(text, where):
+    """Every `name = number` line as {name: value}; a name printed twice is an error."""
+    figures = {}
+    for name, values in parse_values(text, where).items():
+        if len(values) > 1:
             raise SpiceError(f"{where}: {name} printed twice")
-        figures[name] = number
+        figures[name] = values[0]
     return figures
 
 
@@ -111,7 +119,7 @@ class Result:
     folder: Path
     figures: dict
     log: str
-    tables: dict = field(default_factory=dict)
+    values: dict = field(default_factory=dict)
 
     def table(self, file, columns):
         return parse_table(self.folder / file, columns)
@@ -160,11 +168,12 @@ class Simulator:
         errors = find_errors(log)
         if errors:
             raise SpiceError(f"{folder}: {errors[0]}")
-        figures = parse_figures(completed.stdout, folder)
-        missing = [n for n in expect if n not in figures]
+        values = parse_values(completed.stdout, folder)
+        figures = {name: found[0] for name, found in values.items() if len(found) == 1}
+        missing = [n for n in expect if n not in values]
         if missing:
             raise SpiceError(f"{folder}: no value printed for {', '.join(missing)}")
-        return Result(name, folder, figures, log)
+        return Result(name, folder, figures, log, values)
 
     def run_all(self, decks, expect=()):
         """Run {name: deck} in parallel, one thread a run; any failed run fails the batch."""

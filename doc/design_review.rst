@@ -24,12 +24,12 @@ Findings of the first review
      - With Q1:Q2:Q3 = 1:8:1 units, 22 to 27 of 40 mismatch samples at tt exceed 40 ppm/C, because the kit draws a 10 % sigma of emitter area for each npn13G2 instance. 16:128:16 units pass with the worst sample at 37 ppm/C.
      - misses a binding row
      - Q1 and Q3 have n units and Q2 has 8n, with n chosen by the sizing step's own Monte Carlo. Every unit is its own instance with Nx = 1, and mm_ok is never set.
-     - tests/test_npn_array.py checks one instance a unit and the common centroid at n = 24. The Monte Carlo that chooses n is not built yet (desgap:sizing), and the row after extraction is open (bandgap:spec:tc_mismatch).
+     - ``desgap size`` chooses n from 40 fixed-seed samples of the dc bench at tt, tslow_pfast and tfast_pslow (build/bandgap/sizing.json). signoff holds the schematic to the row (item tc_mismatch/schematic), and tests/test_npn_array.py checks one instance a unit and the common centroid. The row after extraction is open (bandgap:spec:tc_mismatch).
    * - 3
      - Output noise at 10 kHz reaches 319 nV/rtHz at tt and 125 C and 335 nV/rtHz at ss_lv and 125 C, because the budget was closed at 27 C with the gain R2/R1 instead of (R2 + 1/gm_Q3)/R1, and the sizing never read the noise ranking.
      - misses a binding row
      - The budget is closed at 125 C at the wcs corners, the tail runs at 2 I0, the input devices have about 1000 um² each, the branch sources run at gm/ID 4 to 5, and sizing iterates on the ranking.
-     - Not built yet (desgap:noise_ranking, bandgap:spec:noise).
+     - ``desgap noise`` ranks the contributors at 125 C at every corner, and ``desgap size`` iterates on that ranking (tests/test_noise.py checks R1's share against 4kT R1 and the gain (R2 + 1/gm_Q3)/R1, tests/test_sizing.py the rules). signoff holds the schematic to the row at 125 C at every corner (item noise/schematic). The row after extraction is open (bandgap:spec:noise).
    * - 4
      - At ff_lv, -40 C, a 10 us ramp and 10 pF, a start-up that senses vref releases near 100 nA and the pg-gated tail then charges Cc slowly, so the block settles in 53 to 54 us.
      - misses a binding row
@@ -44,12 +44,12 @@ Findings of the first review
      - The plan's CI was about 128 core-minutes, 68 to 72 minutes on 2 cores, over the 60-minute limit.
      - blocks CI
      - A budget of 100 core-minutes, 80 us start-up runs, and tables and sizing search kept out of CI. Each issue that adds a bench times one extracted run of it.
-     - No bench exists yet. The CI wall time of each change is recorded with it, and the first bench brings the first timing.
+     - The dc, ac and noise benches were timed on one schematic run each when they were added, and the estimate in core-minutes is recorded with that change. The start-up and loop benches are not built yet (bandgap:spec:settling, bandgap:spec:phase_margin).
    * - 7
      - The optimum R2/R1 runs from 5.90 to 6.25 where the npn13G2 and resistor corners cross, so a single drawn ratio reaches 33 ppm/C there, and a coarse unit step of 0.25 reaches 47 ppm/C.
      - risk of a missed row
      - The corners of the table pit transistors against passives, the ratio minimises the worst TC over them, and the resistor array draws it within 0.02.
-     - tests/test_resistor_array.py checks the drawn ratio of bg_res and refuses a case just past 0.02. The ratio choice over the corners is not built yet (desgap:sizing), and the tc row at tslow_pfast and tfast_pslow is open (bandgap:spec:tc).
+     - ``desgap size`` searches R2/R1 for the least worst TC over the eight corners on the drawn ratio, and tests/test_resistor_array.py checks the drawn ratio and refuses a case just past 0.02. signoff holds the schematic to the tc row at every corner (item tc/schematic). The row after extraction is open (bandgap:spec:tc).
 
 Found sound in the first review and not checked again: loop polarity and the operating points from -40 C to 125 C, the tail headroom at ss and 2.97 V, vref at zero TC of 1.035 V to 1.054 V, PSRR at 1 kHz of 62 dB to 95 dB, supply current of 35 uA to 38 uA, detection of the npn ratio and start-up faults, temperature updates of the OSDI models, negligible rppd flicker noise at 10 kHz, and signoff's LVS dropping a dummy whose terminals share one net.
 
@@ -67,4 +67,4 @@ Cases of the second review
    * - 1
      - The 40 mismatch samples run only at tt, while the optimum ratio moves from 5.90 to 6.25 between the crossing corners. A single ratio is then about 0.175 off at each crossing, about 33 ppm/C before mismatch, and with about 14 ppm/C of mismatch sigma at n = 24 roughly a third of samples at those corners would exceed 40 ppm/C while the tc and tc_mismatch rows both pass.
      - The sizing step runs its 40 fixed-seed samples at tt and at the two crossing corners, tslow_pfast and tfast_pslow, and chooses n and the ratio so that the worst sample at each of the three has margin.
-     - Not built yet. The rule stands in the reasons of desgap:sizing and bandgap:spec:tc_mismatch in signoff/pending, which stay open until the samples at the crossing corners pass.
+     - Still open. ``desgap size`` runs the samples at all three corners, and with n = 48 the worst at tt is 22.9 ppm/C but 56.8 ppm/C at tslow_pfast and 50.7 ppm/C at tfast_pslow, with 24 and 32 units no better there (build/bandgap/sizing.json). desgap:sizing and bandgap:spec:tc_mismatch in signoff/pending keep the case listed.

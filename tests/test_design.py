@@ -21,9 +21,9 @@ GOOD = {
 
 def test_committed_design_loads():
     values = design.load()
-    assert values["units"] == 24
-    assert values["ratio"] == 7.45
-    assert "hand-written" in values["source"]
+    assert values["units"] >= 1 and values["ratio"] > 1 and values["r1_ohm"] > 0
+    assert {"MA", "MB", "MC", "MR", "MT", "MP1", "MP2", "MN1", "MN2", "M2", "CC"} <= set(values["devices"])
+    assert "desgap size" in values["source"] or "hand-written" in values["source"]
 
 
 def test_wrong_kit_refused(tmp_path):

@@ -109,3 +109,9 @@ def test_table_errors(tmp_path):
 def test_error_lines():
     assert spice.find_errors("Note: fine\nError: no such vector\nwarning: ok\n") == ["Error: no such vector"]
     assert spice.find_errors("doAnalyses: TRAN:  Timestep too small\n")
+
+
+def test_repeated_names_keep_every_value(simulator):
+    result = simulator.run("twice", deck(DIODE, 'op\necho "v = 1"\necho "v = 2"\necho "w = 3"'), expect=["v"])
+    assert result.values == {"v": [1.0, 2.0], "w": [3.0]}
+    assert result.figures == {"w": 3.0}

@@ -1,0 +1,14 @@
+bandgap noise: output noise density at 10 kHz
+VDD vdd 0 dc {vdd} ac 1
+Xdut vdd 0 vref bandgap
+* start the operating point near the block's own, which the solver otherwise misses or never reaches at some corners
+.nodeset v(xdut.pg)={vdd-1.2} v(xdut.x)=0.6 v(xdut.y)=0.6
+CL vref 0 {cload}
+.control
+op
+noise v(vref) VDD lin 1 10k 10k
+setplot noise1
+let vn = onoise_spectrum * 1e9
+echo "vn_nv = $&vn"
+.endc
+.end

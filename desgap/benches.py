@@ -1,0 +1,44 @@
+import re
+import tomllib
+
+from desgap import kit
+
+FOLDER = kit.ROOT / "benches"
+CONFIGURATION = kit.ROOT / "signoff" / "bandgap.toml"
+BRACES = re.compile(r"\{([^{}]*)\}")
+NAME = re.compile(r"[A-Za-z_]\w*")
+
+
+class BenchError(ValueError):
+    pass
+
+
+def options():
+    """The simulator options of signoff's [spice] table, so that own runs solve as signoff's do."""
+    try:
+        table = tomllib.loads(CONFIGURATION.read_text())
+    except (FileNotFoundError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"{CONFIGURATION}: {error}") from None
+    return table.get("spice", {}).get("options", "")
+
+
+def deck(bench, netlist, corner, temp=None, seed=None, **parameters):
+    """A bench deck made runnable the way signoff runs it: models, seed, temperature, parameters and cells first.
+
+    `seed` draws one mismatch sample from the kit's mismatch sections. Every name that the bench
+    uses inside braces must be given, vdd by the corner and the rest in `parameters`, or the deck
+    is refused.
+    """
+    path = FOLDER / f"{bench}.sp"
+    if not path.is_file():
+        raise BenchError(f"{path}: no such bench")
+    title, _, body = path.read_text().partition("\n")
+    values = {"vdd": corner.vdd, **parameters}
+    for expression in BRACES.findall(body):
+        for name in NAME.findall(expression):
+            if name not in values:
+                raise BenchError(f"{path}: no value for {name} in {{{expression}}}")
+    header = corner.model_lines(mismatch=seed is not None)
+    header += [f".option seed={seed or 1} {options()}".rstrip(), f".temp {corner.temp if temp is None else temp}"]
+    header += [f".param {name}={value}" for name, value in values.items()]
+    return "\n".join([title, *header, netlist.rstrip(), body])

@@ -1,0 +1,289 @@
+import csv
+import json
+from pathlib import Path
+
+from desgap import design, spec
+
+VALUES = Path("build/signoff/bandgap/spec/values.csv")
+SIZING = Path("build/bandgap/sizing.json")
+NOISE = Path("build/bandgap/noise.json")
+OUT = Path("doc/bandgap.rst")
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+def _read_json(path, what):
+    try:
+        return json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: no {what}; run the step that writes it first") from None
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: not JSON ({error})") from None
+
+
+def read_values(path=VALUES):
+    """signoff's per-corner values as {row: [(where, value, unit, netlist)]}."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: no signoff values; run `signoff run signoff/bandgap.toml` first") from None
+    found = {}
+    for number, row in enumerate(rows, 2):
+        try:
+            value = float(row["value"])
+            found.setdefault(row["row"], []).append((row["where"], value, row["unit"], row["netlist"]))
+        except (KeyError, TypeError, ValueError):
+            raise DatasheetError(f"{path}:{number}: not a row of values: {row}") from None
+    if not found:
+        raise DatasheetError(f"{path}: no values")
+    return found
+
+
+def table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * w for w in widths)
+    lines = [rule, "  ".join(str(c).ljust(w) for c, w in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(c).ljust(w) for c, w in zip(row, widths)).rstrip() for row in rows]
+    lines.append(rule)
+    return "\n".join(lines)
+
+
+def corner_table(values, specification):
+    corners = list(specification.corners)
+    header = ["Row", "Limit", *corners]
+    rows = []
+    for row in specification.rows.values():
+        found = values.get(row.name)
+        if not found:
+            rows.append([row.name, _limit(row), *["not run"] * len(corners)])
+            continue
+        cells = []
+        for corner in corners:
+            measured = [v for where, v, _, _ in found if where.split()[0].rstrip(",") == corner]
+            if not measured:
+                cells.append("")
+                continue
+            cells.append(f"{_worst(row, measured):.4g}")
+        rows.append([row.name, _limit(row), *cells])
+    return table(header, rows)
+
+
+def _limit(row):
+    parts = []
+    if row.minimum is not None:
+        parts.append(f">= {row.minimum:g}")
+    if row.maximum is not None:
+        parts.append(f"<= {row.maximum:g}")
+    return (" ".join(parts) or row.statistic) + (f" {row.unit}" if row.unit else "")
+
+
+def _worst(row, measured):
+    if row.maximum is not None and row.minimum is None:
+        return max(measured)
+    if row.minimum is not None and row.maximum is None:
+        return min(measured)
+    return max(measured, key=lambda v: max(abs(v - (row.minimum or v)), abs(v - (row.maximum or v))))
+
+
+def device_table(devices):
+    rows = []
+    for name, d in devices.items():
+        rows.append([name, d["type"], f"{d['w']:g}", f"{d['l']:g}", d.get("ng", ""), d.get("units", 1), d.get("series", 1)])
+    return table(["Device", "Type", "W (um)", "L (um)", "Fingers", "Units", "In series"], rows)
+
+
+def noise_table(found, count=8):
+    rows = [
+        [entry["rank"], entry["name"], entry["cell"], f"{entry['nv']:.1f}", f"{entry['share'] * 100:.1f}",
+         f"{entry['flicker_share'] * 100:.0f}"]
+        for entry in found["devices"][:count]
+    ]
+    return table(["Rank", "Device", "Cell", "nV/rtHz", "Share (%)", "Flicker (%)"], rows)
+
+
+def operating_point(netlist_text, simulator):
+    """Node voltages and the supply current at tt and 27 C, from one operating-point run."""
+    from desgap import benches, kit
+
+    corner = kit.corners()["tt"]
+    nodes = ["vref", "xdut.x", "xdut.y", "xdut.pg", "xdut.tail", "xdut.xamp.o1", "xdut.xamp.d1", "xdut.xstartup.s"]
+    lines = [
+        "operating point",
+        *corner.model_lines(),
+        f".option {benches.options()}",
+        ".temp 27",
+        netlist_text.rstrip(),
+        f"VDD vdd 0 {corner.vdd}",
+        "Xdut vdd 0 vref bandgap",
+        f".nodeset v(xdut.pg)={corner.vdd - 1.2} v(xdut.x)=0.6 v(xdut.y)=0.6",
+        ".control",
+        "op",
+        "let idd = -i(vdd) * 1e6",
+        'echo "idd_ua = $&idd"',
+    ]
+    for i, node in enumerate(nodes):
+        lines += [f"let node{i} = v({node})", f'echo "node{i} = $&node{i}"']
+    for i, (device, model) in enumerate(SATURATION):
+        for quantity in ("vds", "vdss"):
+            lines += [f"let {quantity}{i} = abs(@n.xdut.{device}.{model}[{quantity}])", f'echo "{quantity}{i} = $&{quantity}{i}"']
+    lines += [".endc", ".end"]
+    expect = ["idd_ua"] + [f"node{i}" for i in range(len(nodes))] + [f"vds{i}" for i in range(len(SATURATION))]
+    result = simulator.run("datasheet_op", "\n".join(lines), expect=expect)
+    found = {f"v({node.replace('xdut.', '')}) (V)": result.figures[f"node{i}"] for i, node in enumerate(nodes)}
+    found["supply current (uA)"] = result.figures["idd_ua"]
+    for i, (device, _) in enumerate(SATURATION):
+        found[f"{device.split('.')[-1]} |VDS| - |VDSAT| (V)"] = result.figures[f"vds{i}"] - result.figures[f"vdss{i}"]
+    return found
+
+
+# one unit of each amplifier and mirror device whose saturation margin the operating point reports
+SATURATION = [
+    ("xamp.xmp1_1", "nsg13_hv_pmos"),
+    ("xamp.xmn1_1", "nsg13_hv_nmos"),
+    ("xamp.xm2_1", "nsg13_hv_nmos"),
+    ("xmirror.xmt_1", "nsg13_hv_pmos"),
+    ("xmirror.xmb", "nsg13_hv_pmos"),
+    ("xmirror.xmc", "nsg13_hv_pmos"),
+]
+
+
+PROSE = """\
+.. Generated by ``desgap datasheet`` from designs/bandgap.json, {sizing}, {noise} and signoff's
+   {values}. Edit desgap/datasheet.py, not this file.
+
+Bandgap reference
+=================
+
+The block is a Brokaw-style three-branch reference on IHP SG13G2. Three equal PMOS sources on the
+gate node pg feed the diode-connected npn13G2 device Q1 at node x, the resistor R1 in series with
+Q2 at node y, and the resistor R2 in series with Q3 at the output. A two-stage error amplifier holds x
+and y equal, so the branch current is the PTAT current dVbe / R1 and the output is
+Vbe3 + (R2 / R1) dVbe. Q1 and Q3 have n units and Q2 has 8n, each unit its own instance. A start-up
+circuit pulls pg down until a copy of the branch current exceeds a weak sink, and then lets go.
+
+Ports
+-----
+
+{ports}
+
+Sizes
+-----
+
+The sizes below are written by ``desgap size``, which sized the amplifier by gm/ID look-up in the kit's
+tables, iterated on the noise ranking at the worst corner, searched R2/R1 for the least worst TC over
+the eight corners of the specification, and chose n from 40 mismatch samples.
+
+{core}
+
+{devices}
+
+Operating point
+---------------
+
+One operating-point run at tt and 27 C of the schematic (netlist/bandgap.spice), made by ``desgap datasheet``.
+
+{operating}
+
+Noise at 10 kHz
+---------------
+
+The ranking of the worst case, {noise_case}, from ``desgap noise``. Shares are of the output noise power.
+
+{ranking}
+
+Specification
+-------------
+
+Each row at each corner, the worst value over the row's conditions, from ``signoff run signoff/bandgap.toml``
+on the {netlist} netlist. The mismatch row gives the worst of its 40 samples at tt. The block has no
+layout yet, so no row is signed off, and signoff/pending lists every open row with its reason.
+
+{corners}
+
+Open items
+----------
+
+{open_items}
+
+Sizing history
+--------------
+
+{history}
+"""
+
+
+def open_items(candidates, chosen):
+    crossing = {c: chosen["mismatch"][c]["worst"] for c in ("tslow_pfast", "tfast_pslow")}
+    tried = ", ".join(str(c["units"]) for c in candidates)
+    slow = ", ".join(f"{c['mismatch']['tslow_pfast']['worst']:.1f}" for c in candidates)
+    return (
+        "The specification holds the mismatch samples at tt only, where the worst of 40 is "
+        f"{chosen['mismatch']['tt']['worst']:.1f} ppm/C. ``desgap size`` also runs them at the two crossing corners, "
+        f"where the worst reach {crossing['tslow_pfast']:.1f} ppm/C at tslow_pfast and {crossing['tfast_pslow']:.1f} "
+        "ppm/C at tfast_pslow, above the row's 40 ppm/C. The optimum R2/R1 moves with the npn13G2 corner, because its "
+        "saturation current shifts Vbe and with it the slope that the PTAT term must cancel, so a single drawn ratio "
+        f"sits between two optima and leaves {chosen['worst_tc']:.1f} ppm/C before any mismatch. The worst sample at "
+        f"tslow_pfast hardly moves with the unit count ({slow} ppm/C for n = {tried}), so more units do not close "
+        "the case, and it stays open.\n\n"
+        "The output level of about 1.04 V is below the stretch window of 1.15 V to 1.25 V, as the relations study "
+        "predicts for the plain three-branch cell (doc/relations.rst). The loop's phase margin and the start-up "
+        "settling have no bench yet, and the 5 pF compensation capacitor is the plan's estimate for 60 degrees, not a "
+        "measured choice. The supply rejection keeps only about 5 dB of margin. The input pair's bulk is on VDD, for "
+        "headroom above the nMOS loads, and that is a path from the supply into the loop which no run has isolated yet."
+    )
+
+
+def write(out=OUT, values_path=VALUES, sizing_path=SIZING, noise_path=NOISE, simulator=None):
+    from desgap import netlist as netlist_writer
+    from desgap import spice
+
+    specification = spec.load()
+    values = design.load()
+    sizing = _read_json(sizing_path, "sizing report")
+    found_noise = _read_json(noise_path, "noise ranking")
+    measured = read_values(values_path)
+    netlists = sorted({n for rows in measured.values() for _, _, _, n in rows})
+    simulator = simulator or spice.Simulator("build/bandgap/datasheet", jobs=1, runs=1)
+    point = operating_point(netlist_writer.block(values, "`desgap datasheet`"), simulator)
+
+    from desgap.layout import resistor_array
+
+    resistors = resistor_array.plan(values["r1_ohm"], values["ratio"])
+    chosen = next(c for c in sizing["candidates"] if c["units"] == sizing["chosen_units"])
+    core = table(
+        ["Quantity", "Value"],
+        [
+            ["n (units of Q1 and Q3; Q2 has 8n)", values["units"]],
+            ["R1", f"{resistors.r1.resistance / 1e3:.3f} kOhm, {resistors.r1.series} in series x {resistors.r1.parallel}"],
+            ["R2", f"{resistors.r2.resistance / 1e3:.3f} kOhm, {resistors.r2.series} in series x {resistors.r2.parallel}"],
+            ["rppd unit", f"w {resistors.unit.width:g} um, l {resistors.unit.length:g} um, {resistors.unit.resistance:.1f} Ohm"],
+            ["R2/R1 searched, drawn", f"{values['ratio']:.4f}, {resistors.ratio:.4f}"],
+            ["Worst schematic TC over the corners at the drawn ratio", f"{chosen['worst_tc']:.1f} ppm/C"],
+            ["Worst of 40 mismatch samples at tt, tslow_pfast, tfast_pslow",
+             ", ".join(f"{chosen['mismatch'][c]['worst']:.1f}" for c in ("tt", "tslow_pfast", "tfast_pslow")) + " ppm/C"],
+        ],
+    )
+    operating = table(["Node or current", "Value"], [[k, f"{v:.4f}"] for k, v in point.items()])
+    ports = table(["Port", "Direction", "Description"], [
+        ["VDD", "supply", "2.97 V to 3.63 V"],
+        ["VSS", "ground", "substrate and every guard ring"],
+        ["VREF", "output", "reference voltage, capacitive load of 1 pF to 10 pF"],
+    ])
+    history = table(["n", "Noise step", "I0 (uA)", "Noise (nV/rtHz)", "Supply (uA)", "Rule"], [
+        [c["units"], s["step"], f"{s['i0_ua']:.2f}", f"{s['noise_nv']:.1f}", f"{s['supply_ua']:.1f}", s["rule"]]
+        for c in sizing["candidates"] for s in c["noise_steps"] if "noise_nv" in s
+    ])
+    text = PROSE.format(
+        sizing=sizing_path, noise=noise_path, values=values_path, ports=ports, core=core,
+        devices=device_table(values["devices"]), operating=operating,
+        noise_case=f"{found_noise['corner']} at {found_noise['temp']:g} C with {found_noise['cload'] * 1e12:g} pF, "
+                   f"{found_noise['total_nv']:.1f} nV/rtHz",
+        ranking=noise_table(found_noise), netlist=" and ".join(netlists),
+        corners=corner_table(measured, specification), history=history,
+        open_items=open_items(sizing["candidates"], chosen),
+    )
+    Path(out).write_text(text)
+    return out

@@ -1,0 +1,196 @@
+import json
+import math
+from pathlib import Path
+
+from desgap import benches, kit, netlist, noise, spice
+from desgap.layout import resistor_array
+from desgap.sizing import amplifier, core, rules
+
+# budgets close at this fraction of each limit, so the table's rows keep a margin
+MARGIN = 0.9
+UNITS = (24, 32, 48, 64)
+SAMPLES = 40
+# the worst of the mismatch samples at tt that n must reach, 10 ppm/C inside the row's 40
+MISMATCH_BUDGET = 30.0
+NOISE_STEPS = 8
+RATIO_EVALUATIONS = 10
+RATIO_SPAN = 0.3
+RATIO_GRID = 0.005
+# the first guess of supply current at the worst corner over I0 at tt and 27 C: PTAT to 125 C, rppd bcs
+WORST_FACTOR = 1.5
+CROSSINGS = ("tslow_pfast", "tfast_pslow")
+
+
+def ratio_guess(relations, units):
+    """The ideal-amplifier optimum of the relations study, moved to `units` by ln(n) / ln 8.
+
+    Each doubling of the units per device lowers Vbe3 by Vt ln 2 at the same current, which
+    the PTAT term must make up, so the optimum rises by ln(n2 / n1) / ln 8.
+    """
+    try:
+        core_study = relations["kit"]["core"]
+        known = {int(n): entry["optimum"]["ratio"] for n, entry in core_study.items()}
+    except (KeyError, TypeError, ValueError):
+        raise core.SizingError("the relations report has no core study") from None
+    if not known:
+        raise core.SizingError("the relations report has no core study")
+    nearest = min(known, key=lambda n: (abs(math.log(units / n)), n))
+    return known[nearest] + math.log(units / nearest) / math.log(8)
+
+
+def delta_vbe(simulator, units, i0, corner):
+    """Vbe(Q1) - Vbe(Q2) at 27 C with n and 8n units at I0 each, the PTAT voltage that sets R1."""
+    q1 = "\n".join(f"XQ1_{i} a a 0 0 npn13G2 Nx=1" for i in range(units))
+    q2 = "\n".join(f"XQ2_{i} b b 0 0 npn13G2 Nx=1" for i in range(8 * units))
+    deck = "\n".join(
+        [
+            "dvbe",
+            *corner.model_lines(),
+            ".temp 27",
+            f"I1 0 a {i0}",
+            f"I2 0 b {i0}",
+            q1,
+            q2,
+            ".control",
+            "op",
+            "let d = v(a) - v(b)",
+            'echo "delta = $&d"',
+            ".endc",
+            ".end",
+        ]
+    )
+    return simulator.run(f"dvbe_{units}", deck, expect=["delta"]).figures["delta"]
+
+
+class Sizer:
+    def __init__(self, specification, tables, relations, root="build/bandgap/size", jobs=None, log=print):
+        self.spec = specification
+        self.tables = tables
+        self.relations = relations
+        self.root = Path(root)
+        self.simulator = spice.Simulator(self.root / "runs", jobs=jobs, runs=20000)
+        self.log = log
+        self.tt = specification.corners["tt"]
+        rows = specification.rows
+        self.noise_budget = MARGIN * rows["noise"].maximum
+        self.supply_budget = MARGIN * rows["supply_current"].maximum * 1e-6
+        self.tc_budget = MARGIN * rows["tc"].maximum
+        self.mismatch_budget = MISMATCH_BUDGET
+        self.report = {"budgets": {"noise_nv": self.noise_budget, "supply_ua": self.supply_budget * 1e6,
+                                   "tc_ppm": self.tc_budget, "tc_mismatch_ppm": self.mismatch_budget}}
+
+    def values(self, units, i0, ratio, targets):
+        dvbe = delta_vbe(self.simulator, units, i0, self.tt)
+        devices, points, room = amplifier.size(self.tables, i0, targets, self.tt)
+        return {"units": units, "r1_ohm": round(dvbe / i0, 1), "ratio": ratio, "devices": devices,
+                "i0": i0, "dvbe": dvbe, "room": room}
+
+    def text(self, values):
+        return netlist.block(values, "`desgap size`")
+
+    def noise(self, values, tag):
+        return noise.worst(self.text(values), loads=("1p",), root=str(self.root / f"noise_{tag}"))
+
+    def supply(self, values, tag):
+        figures = core.dc_figures(self.simulator, self.text(values), self.spec.corners, f"supply_{tag}")
+        worst, corner = core.worst(figures, "idd_ua")
+        return worst * 1e-6, corner, figures
+
+    def ranking(self, found):
+        return [(entry["name"].split(".")[-1][1:].upper(), entry["share"], entry["flicker_share"])
+                for entry in found["devices"]]
+
+    def size_noise(self, units, i0, ratio, targets):
+        """Iterate sizes on the noise ranking at the worst corner until the budget or a bound stops it."""
+        steps = []
+        factor = WORST_FACTOR
+        for step in range(NOISE_STEPS):
+            values = self.values(units, i0, ratio, targets)
+            found = self.noise(values, f"{units}_{step}")
+            supply, supply_corner, _ = self.supply(values, f"{units}_{step}")
+            factor = supply / ((3 + targets.tail_units + 1) * i0)
+            record = {"step": step, "i0_ua": i0 * 1e6, "targets": targets.__dict__, "noise_nv": found["total_nv"],
+                      "noise_corner": found["corner"], "supply_ua": supply * 1e6, "supply_corner": supply_corner,
+                      "top": [{"device": d, "share": s, "flicker": f} for d, s, f in self.ranking(found)[:5]]}
+            steps.append(record)
+            self.log(f"noise step {step}: {found['total_nv']:.1f} nV/rtHz at {found['corner']}, "
+                     f"supply {supply * 1e6:.1f} uA at {supply_corner}, I0 {i0 * 1e6:.2f} uA")
+            if found["total_nv"] <= self.noise_budget:
+                record["rule"] = "the noise budget is met"
+                return values, targets, i0, steps
+            move = rules.next_step(self.ranking(found), targets, i0, self.supply_budget, factor)
+            record["rule"] = move.rule
+            self.log(f"  {move.rule}")
+            if move.stopped:
+                return values, targets, i0, steps
+            targets, i0 = move.targets, move.i0
+        values = self.values(units, i0, ratio, targets)
+        steps.append({"step": NOISE_STEPS, "rule": f"stopped after {NOISE_STEPS} steps"})
+        return values, targets, i0, steps
+
+    def choose_ratio(self, values, low, high, tag):
+        """The drawable R2/R1 in [low, high] with the least worst box TC over the eight corners."""
+        corners = self.spec.corners
+        steps = round((high - low) / RATIO_GRID)
+        drawable = {}
+        for i in range(steps + 1):
+            requested = low + i * RATIO_GRID
+            drawable.setdefault(resistor_array.plan(values["r1_ohm"], requested).ratio, requested)
+        seen = {}
+
+        def worst_tc(drawn):
+            figures = core.dc_figures(self.simulator, self.text(dict(values, ratio=drawable[drawn])), corners,
+                                      f"ratio_{tag}_{drawn:.4f}")
+            seen[drawn] = {name: f["tc_ppm"][0] for name, f in figures.items()}
+            self.log(f"  ratio {drawn:.4f}: worst TC {max(seen[drawn].values()):.1f} ppm/C")
+            return max(seen[drawn].values())
+
+        drawn, worst, _ = core.minimise_points(worst_tc, list(drawable), RATIO_EVALUATIONS)
+        best = {name: min(seen, key=lambda r: (seen[r][name], r)) for name in corners}
+        return drawable[drawn], drawn, worst, {"tc": seen[drawn], "best_evaluated_ratio": best,
+                                               "evaluated": {f"{r:.4f}": tc for r, tc in sorted(seen.items())}}
+
+    def mismatch(self, values, tag, corners=("tt",) + CROSSINGS):
+        found = {}
+        text = self.text(values)
+        for name in corners:
+            samples = core.monte_carlo(self.simulator, text, self.spec.corners[name], SAMPLES, f"mc_{tag}_{name}")
+            values_tc = [s["tc_ppm"][0] for s in samples.values()]
+            found[name] = {"worst": max(values_tc), "mean": sum(values_tc) / len(values_tc)}
+            self.log(f"  {name}: worst of {SAMPLES} samples {max(values_tc):.1f} ppm/C")
+        return found
+
+    def run(self, start):
+        targets = amplifier.Targets()
+        i0 = start.get("i0", 5e-6)
+        candidates = []
+        for units in UNITS:
+            ratio = ratio_guess(self.relations, units)
+            self.log(f"n = {units}, ratio search around {ratio:.3f}")
+            values, targets_n, i0_n, steps = self.size_noise(units, i0, ratio, targets)
+            ratio_n, drawn, worst_tc, per_corner = self.choose_ratio(values, ratio - RATIO_SPAN, ratio + RATIO_SPAN, units)
+            values["ratio"] = ratio_n
+            mismatch = self.mismatch(values, units)
+            candidates.append({"units": units, "values": values, "noise_steps": steps, "ratio": ratio_n,
+                               "drawn_ratio": drawn, "worst_tc": worst_tc, "tc_per_corner": per_corner,
+                               "mismatch": mismatch})
+            if mismatch["tt"]["worst"] <= self.mismatch_budget:
+                break
+            # the next count starts from this one's amplifier, which the unit count hardly moves
+            targets, i0 = targets_n, i0_n
+        chosen = next((c for c in candidates if c["mismatch"]["tt"]["worst"] <= self.mismatch_budget), candidates[-1])
+        self.report["candidates"] = [{k: v for k, v in c.items() if k != "values"} for c in candidates]
+        self.report["chosen_units"] = chosen["units"]
+        return chosen["values"], self.report
+
+
+def write_design(values, path, command):
+    data = {
+        "source": f"generated by `{command}` from signoff/bandgap.limits.toml and the gm/ID tables; do not edit",
+        "kit": kit.KIT,
+        "npn": {"units": values["units"]},
+        "resistors": {"r1_ohm": values["r1_ohm"], "ratio": round(values["ratio"], 4)},
+        "branch_current_ua": round(values["i0"] * 1e6, 3),
+        "devices": values["devices"],
+    }
+    Path(path).write_text(json.dumps(data, indent=2) + "\n")

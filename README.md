@@ -6,20 +6,25 @@ desgap sizes and lays out low-noise bandgap references on IHP SG13G2. The first 
 
 The tools come from the machine: Python 3.11 with the klayout and numpy packages, ngspice, Magic, Netgen and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. The project also needs `signoff`, the sign-off command, which runs the kit's DRC and LVS, extracts parasitics and holds every testbench figure against the table. Install the package with `python3 -m pip install -e '.[test]'`.
 
-    make          # build every netlist and layout from designs/bandgap.json
-    make test     # unit tests, then `signoff run signoff/bandgap.toml`, then signoff/pending
+    make          # the main job: relations, gm/ID tables, sizing, then every netlist and layout
+    make test     # unit tests, the own rule checks, then `signoff run signoff/bandgap.toml`, then signoff/pending
 
-Only a last signoff line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row of the specification that is not met and every part that is not built yet.
+Only a last signoff line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row of the specification that is not met and every part that is not built yet. CI runs `make build` (netlists and layouts from the committed design) and `make test`; the tables and the sizing search stay out of CI.
 
 ## Steps
 
 | Command | Reads | Writes |
 |---|---|---|
-| `desgap netlist --out DIR` | designs/bandgap.json | DIR/bg_npn.spice, DIR/bg_res.spice |
+| `desgap relations` | kit models | build/relations.json, doc/relations.rst |
+| `desgap tables` | kit models | build/gmid/, gm/ID tables of sg13_hv_nmos and sg13_hv_pmos |
+| `desgap size` | signoff/bandgap.limits.toml, build/gmid/, build/relations.json | designs/bandgap.json, build/bandgap/sizing.json |
+| `desgap netlist --out DIR` | designs/bandgap.json | DIR/bandgap.spice, DIR/bg_npn.spice, DIR/bg_res.spice |
+| `desgap noise` | the block netlist | build/bandgap/noise.json, the contributor ranking at 10 kHz and 125 C |
 | `desgap layout --out DIR` | designs/bandgap.json | DIR/bg_npn.gds, DIR/bg_res.gds |
 | `desgap rules` | build/gds | build/rules, the own guard ring check of every array cell |
+| `desgap datasheet` | designs/bandgap.json and the reports above, signoff's spec values | doc/bandgap.rst |
 
-`make` writes the netlists to build/netlist. The committed copies in netlist/ are the schematics that signoff checks, and signoff fails when they differ from a fresh build, so after a change to the design or a generator run `make views` and commit netlist/.
+`make` writes the netlists to build/netlist and copies them to netlist/, the schematics that signoff checks. signoff fails when the committed copies differ from a fresh build, so commit netlist/ and designs/bandgap.json together.
 
 ## Cells
 
@@ -28,4 +33,4 @@ Only a last signoff line of SIGNOFF PASS means signed off. SIGNOFF OPEN means th
 | bg_npn | npn13G2 units of Q1 (n), Q2 (8n) and Q3 (n) on one point-symmetric grid, with the second moments of Q1 and Q3 matched to Q2's, a ring of dummy units and a ptap guard ring | Q1, Q2, Q3 (collector and base of each device), VSS |
 | bg_res | identical straight rppd units for R1 and R2 in series and parallel strings on one centroid, the ratio drawn within 0.02, dummy units at the row ends and a ptap guard ring | r1a, r1b, r2a, r2b, VSS |
 
-designs/bandgap.json holds n, R1 and R2/R1. Until the sizing step exists it holds the plan's starting values, and it says so.
+designs/bandgap.json holds n, R1, R2/R1 and every device size, written by `desgap size`.

@@ -44,7 +44,7 @@ Findings of the first review
      - The plan's CI was about 128 core-minutes, 68 to 72 minutes on 2 cores, over the 60-minute limit.
      - blocks CI
      - A budget of 100 core-minutes, 80 us start-up runs, and tables and sizing search kept out of CI. Each issue that adds a bench times one extracted run of it.
-     - The dc, ac and noise benches were timed on one schematic run each when they were added, and the estimate in core-minutes is recorded with that change. The start-up and loop benches are not built yet (bandgap:spec:settling, bandgap:spec:phase_margin).
+     - One schematic run at tt of each bench, timed through desgap.benches on an 8-core development machine, took 9.9 s (dc), 3.0 s (ac), 2.3 s (noise) and 11.0 s (one mismatch sample of dc). A whole ``.ci/run`` on a clean clone there took 33.6 core-minutes, 7 minutes of wall time. The start-up and loop benches are not built yet (bandgap:spec:settling, bandgap:spec:phase_margin).
    * - 7
      - The optimum R2/R1 runs from 5.90 to 6.25 where the npn13G2 and resistor corners cross, so a single drawn ratio reaches 33 ppm/C there, and a coarse unit step of 0.25 reaches 47 ppm/C.
      - risk of a missed row

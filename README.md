@@ -9,7 +9,7 @@ The tools come from the machine: Python 3.11 with the klayout and numpy packages
     make          # the main job: relations, gm/ID tables, sizing, then every netlist and layout
     make test     # unit tests, the own rule checks, then `signoff run signoff/bandgap.toml`, then signoff/pending
 
-Only a last signoff line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row of the specification that is not met and every part that is not built yet. CI runs `make build` (netlists and layouts from the committed design) and `make test`; the tables and the sizing search stay out of CI.
+Only a last signoff line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row of the specification that is not met and every part that is not built yet. CI runs `make build`, which draws the netlists and layouts from the committed design, and then `make test`. The tables and the sizing search stay out of CI.
 
 ## Steps
 

@@ -6,7 +6,8 @@ Xdut vdd 0 vref bandgap
 CL vref 0 {cload}
 .control
 op
-noise v(vref) VDD lin 1 10k 10k
+* the last 1 keeps every element's density too, which desgap noise ranks
+noise v(vref) VDD lin 1 10k 10k 1
 setplot noise1
 let vn = onoise_spectrum * 1e9
 echo "vn_nv = $&vn"

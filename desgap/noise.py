@@ -17,8 +17,6 @@ SPECTRUM = "spectrum.txt"
 CLOSURE = 0.01
 WORST_TEMP = 125.0
 LOADS = ("1p", "10p")
-# the starting guess of the operating point, as in benches/noise.sp
-PG_BELOW_VDD = 1.2
 PARTS = ("flicker", "thermal", "shot", "unsplit")
 
 FLICKER_WORDS = ("flicker", "1overf", "1/f")
@@ -315,25 +313,12 @@ def netlist_text(netlist):
 
 
 def deck(text, corner, temp, cload):
-    """The noise bench of benches/noise.sp, printing every element's contribution at 10 kHz."""
-    models = "\n".join(corner.model_lines())
-    return (
-        f"desgap noise: contributions at vref at {FREQUENCY:g} Hz\n"
-        f"{models}\n"
-        f".option {benches.options()}\n"
-        f".temp {temp:g}\n"
-        f"{text}\n"
-        f"VDD vdd 0 dc {corner.vdd:g} ac 1\n"
-        f"Xdut vdd 0 vref {TOP}\n"
-        f".nodeset v(xdut.pg)={corner.vdd - PG_BELOW_VDD:g} v(xdut.x)=0.6 v(xdut.y)=0.6\n"
-        f"CL vref 0 {farads(cload):.6g}\n"
-        ".control\n"
-        f"noise v(vref) VDD lin 1 {FREQUENCY:g} {FREQUENCY:g} 1\n"
-        "setplot noise1\n"
-        f"print all > {SPECTRUM}\n"
-        ".endc\n"
-        ".end\n"
-    )
+    """benches/noise.sp as signoff runs it, also printing every element's contribution at 10 kHz."""
+    bench = benches.deck("noise", text, corner, temp=temp, cload=cload)
+    marker = "setplot noise1\n"
+    if marker not in bench or f"lin 1 {FREQUENCY:g} {FREQUENCY:g} 1" not in bench.replace("10k", f"{FREQUENCY:g}"):
+        raise NoiseError("benches/noise.sp no longer sweeps one point at 10 kHz with element densities")
+    return bench.replace(marker, f"{marker}print all > {SPECTRUM}\n", 1)
 
 
 def run_name(corner, temp, cload):

@@ -9,10 +9,13 @@ BOLTZMANN = 1.380649e-23
 BLOCK = kit.ROOT / "netlist" / "bandgap.spice"
 
 # a 10 kOhm resistor at vref against the load, with 1 GOhm from VDD so that vref has a gain
+# the nodes that the noise bench's starting guess names, apart from vref so they add nothing there
+GUESSED = "Rpg pg VSS 1meg\nRx x VSS 1meg\nRy y VSS 1meg\n"
+
 RC = """.subckt bandgap VDD VSS VREF
 R1 VREF VSS 10k
 R2 VDD VREF 1g
-.ends bandgap
+""" + GUESSED + """.ends bandgap
 """
 
 CELLS = """.subckt bg_amp VSS tail x y pg
@@ -64,7 +67,8 @@ def test_resistor_against_load_matches_hand(tmp_path, temp):
     found = noise.analyse(RC, "tt", temp, cload, simulator=simulator(tmp_path))
     hand = math.sqrt(4 * BOLTZMANN * (temp + 273.15) * parallel / 2) * 1e9
     assert found["total_nv"] == pytest.approx(hand, rel=0.01)
-    first, second = found["devices"]
+    first, second, *guessed = found["devices"]
+    assert [entry["share"] for entry in guessed] == [0.0] * 3
     assert (first["name"], first["device"], first["cell"]) == ("r1", "R1", "bandgap")
     assert first["share"] == pytest.approx(1 - 1e-5, abs=1e-6)
     assert first["thermal_nv"] == pytest.approx(first["nv"], rel=1e-6)
@@ -73,7 +77,7 @@ def test_resistor_against_load_matches_hand(tmp_path, temp):
 
 def test_worst_case_over_corners(tmp_path):
     # one rppd unit at vref, whose resistance and so its noise follow the passive corner
-    netlist = ".subckt bandgap VDD VSS VREF\nXR1 VREF VSS VSS rppd w=1u l=7.47u\nR2 VDD VREF 1g\n.ends bandgap\n"
+    netlist = ".subckt bandgap VDD VSS VREF\nXR1 VREF VSS VSS rppd w=1u l=7.47u\nR2 VDD VREF 1g\n" + GUESSED + ".ends bandgap\n"
     found = noise.worst(netlist, 125.0, ("1p", "10p"), tmp_path / "runs", jobs=2)
     totals = {(case["corner"], case["cload"]): case["total_nv"] for case in found["cases"]}
     assert len(totals) == 2 * len(kit.corners())
@@ -288,7 +292,8 @@ def test_command_writes_ranking(tmp_path, capsys):
     assert noise.main(arguments + ["--out", str(out), "--runs", str(tmp_path / "runs")]) == 0
     found = json.loads(out.read_text())
     assert (found["corner"], found["temp"], found["cload"]) == ("tt", 125.0, 1e-12)
-    assert [d["name"] for d in found["devices"]] == ["r1", "r2"]
+    assert [d["name"] for d in found["devices"]][:2] == ["r1", "r2"]
+    assert sorted(d["name"] for d in found["devices"][2:]) == ["rpg", "rx", "ry"]
     assert "   1  r1" in capsys.readouterr().out
 
 

@@ -26,7 +26,6 @@ class Targets:
     load_length: float = 20.0
     tail_units: int = 2
     compensation_pf: float = 5.0
-    headroom: float = 0.10
 
     def scaled(self, **changes):
         return replace(self, **changes)
@@ -52,9 +51,9 @@ def _mos(kind, width, length, units=1):
 def size(tables, i0, targets=Targets(), corner=None):
     """Device sizes of the mirror, the amplifier and the start-up for branch current `i0` in A.
 
-    `tables` is the folder of gm/ID tables. Widths come from the tables at tt and 27 C; the
-    nMOS loads are checked at 125 C, where their gate voltage is highest and the input pair,
-    which sits on top of them, has least room.
+    `tables` is the folder of gm/ID tables. Widths come from the tables at tt and 27 C, but the
+    nMOS loads are sized at 125 C, where their gate voltage is highest and the input pair, which
+    sits on top of them, has least room.
     """
     if not i0 > 0:
         raise AmplifierError(f"the branch current must be positive, not {i0}")

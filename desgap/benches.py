@@ -1,5 +1,6 @@
 import re
 import tomllib
+from pathlib import Path
 
 from desgap import kit
 
@@ -7,23 +8,37 @@ FOLDER = kit.ROOT / "benches"
 CONFIGURATION = kit.ROOT / "signoff" / "bandgap.toml"
 BRACES = re.compile(r"\{([^{}]*)\}")
 NAME = re.compile(r"[A-Za-z_]\w*")
+INCLUDE = re.compile(r"^\.include\s+(\S+)", re.M | re.I)
+NODESET = re.compile(r"^\.include\s+\$ROOT/netlist/bandgap\.nodeset\s*$", re.M | re.I)
 
 
 class BenchError(ValueError):
     pass
 
 
-def options():
-    """The simulator options of signoff's [spice] table, so that own runs solve as signoff's do."""
+def settings():
+    """signoff's [spice] table, so that own runs solve as signoff's do."""
     try:
         table = tomllib.loads(CONFIGURATION.read_text())
     except (FileNotFoundError, tomllib.TOMLDecodeError) as error:
         raise BenchError(f"{CONFIGURATION}: {error}") from None
-    return table.get("spice", {}).get("options", "")
+    return table.get("spice", {})
 
 
-def deck(bench, netlist, corner, temp=None, seed=None, **parameters):
+def options():
+    return settings().get("options", "")
+
+
+def init():
+    return list(settings().get("init", []))
+
+
+def deck(bench, netlist, corner, temp=None, seed=None, nodeset=None, **parameters):
     """A bench deck made runnable the way signoff runs it: models, seed, temperature, parameters and cells first.
+
+    $ROOT is the project's folder, as signoff reads it, so the benches reach the nodeset beside the schematic.
+    A netlist other than the committed one gives its own operating point as `nodeset`, a file that
+    takes the place of the committed nodeset.
 
     `seed` draws one mismatch sample from the kit's mismatch sections. Every name that the bench
     uses inside braces must be given, vdd by the corner and the rest in `parameters`, or the deck
@@ -33,6 +48,14 @@ def deck(bench, netlist, corner, temp=None, seed=None, **parameters):
     if not path.is_file():
         raise BenchError(f"{path}: no such bench")
     title, _, body = path.read_text().partition("\n")
+    if nodeset is not None:
+        body, count = NODESET.subn(lambda _: f".include {Path(nodeset).resolve()}", body)
+        if count != 1:
+            raise BenchError(f"{path}: {count} includes of the committed nodeset, so none can be replaced")
+    body = body.replace("$ROOT", str(kit.ROOT))
+    for included in INCLUDE.findall(body):
+        if not Path(included).is_file():
+            raise BenchError(f"{path}: the included file {included} does not exist")
     values = {"vdd": corner.vdd, **parameters}
     for expression in BRACES.findall(body):
         for name in NAME.findall(expression):

@@ -7,10 +7,14 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from desgap import kit
+from desgap import benches, kit
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
-# ngspice keeps going after most errors and still exits 0, so its log is searched for them
+COUNTS = ("itl1", "itl2", "itl4", "gminsteps", "srcsteps")
+# ngspice keeps going after most errors and still exits 0, so its log is searched for them.
+# The thermal limiter's "received NaN" line is left out on purpose. ngspice prints it once a process,
+# for example at the second point of a temperature sweep that starts at -40 C, sets the temperature
+# rise to zero and iterates again. A NaN that stays makes the solve fail with the lines below.
 ERRORS = [
     re.compile(r"^\s*error\b", re.I),
     re.compile(r"\berror:", re.I),
@@ -18,16 +22,19 @@ ERRORS = [
     re.compile(r"could not find a valid modelname", re.I),
     re.compile(r"unknown (subckt|model|device)", re.I),
     re.compile(r"\btimestep too small\b", re.I),
-    re.compile(r"\bsingular matrix\b", re.I),
     re.compile(r"\bno convergence\b", re.I),
-    re.compile(r"\bgmin stepping failed\b", re.I),
+    re.compile(r"\bgmin step(ping)? failed\b", re.I),
     re.compile(r"\bsource stepping failed\b", re.I),
+    re.compile(r"\bTransient op started\b", re.I),
 ]
-# lines that match the patterns above but report nothing wrong
+# lines that match a pattern above but report nothing wrong
 HARMLESS = [
-    re.compile(r"^\s*Note:", re.I),
-    re.compile(r"warning", re.I),
+    re.compile(r"^\s*Note:(?!.*Transient op started)", re.I),
 ]
+# A singular matrix is an error unless gmin stepping then completes. The first iteration of some dc
+# points is singular on rppd strings and on the r3_cmc model's internal node, and stepping solves them.
+SINGULAR = re.compile(r"\bsingular matrix\b", re.I)
+RECOVERED = re.compile(r"\bgmin stepping completed\b", re.I)
 
 
 class SpiceError(RuntimeError):
@@ -98,17 +105,42 @@ def parse_table(path, columns):
 
 def find_errors(text):
     found = []
+    singular = []
     for line in text.splitlines():
-        if any(p.search(line) for p in HARMLESS):
-            continue
-        if any(p.search(line) for p in ERRORS):
-            found.append(line.strip())
-    return found
+        if RECOVERED.search(line):
+            singular = []
+        elif SINGULAR.search(line):
+            singular.append(line.strip())
+        elif any(p.search(line) for p in ERRORS) and not any(p.search(line) for p in HARMLESS):
+            found += singular + [line.strip()]
+            singular = []
+    return found + singular
 
 
-def spiceinit():
-    """A start-up file of the project's own, so that ngspice never reads one from HOME."""
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+def iteration_counts(options):
+    """The counts that bound every solve, from a line of simulator options; each must be given as a plain count."""
+    given = dict(word.split("=", 1) for word in options.split() if "=" in word)
+    counts = {}
+    for name in COUNTS:
+        if name not in given:
+            raise SpiceError(f"simulator options {options!r}: no {name}, so a solve has no bound")
+        if not re.fullmatch(r"\d+", given[name]):
+            raise SpiceError(f"simulator options {options!r}: {name}={given[name]} is not a count")
+        counts[name] = int(given[name])
+    return counts
+
+
+def spiceinit(options, init=()):
+    """A start-up file of the project's own, so that ngspice never reads one from HOME.
+
+    It carries signoff's [spice] options and start-up lines, so that every own run is bounded
+    and solved as signoff's runs are, whether or not its deck names the options itself.
+    """
+    iteration_counts(options)
+    optran = [line.split() for line in init if line.split()[:1] == ["optran"]]
+    if not optran or len(optran[-1]) < 5 or optran[-1][4] != "0":
+        raise SpiceError(f"start-up lines {list(init)!r}: the transient operating point is not switched off")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", *init, f"option {options}"]
     lines += [f"osdi {path}" for path in kit.osdi_models()]
     return "\n".join(lines) + "\n"
 
@@ -136,8 +168,12 @@ class Simulator:
         self.binary = shutil.which("ngspice")
         if self.binary is None:
             raise SpiceError("ngspice is not on PATH")
+        try:
+            text = spiceinit(benches.options(), benches.init())
+        except benches.BenchError as error:
+            raise SpiceError(str(error)) from None
         self.root.mkdir(parents=True, exist_ok=True)
-        (self.root / ".spiceinit").write_text(spiceinit())
+        (self.root / ".spiceinit").write_text(text)
 
     def run(self, name, deck, expect=()):
         """Run one deck; `expect` names figures that must be printed."""
@@ -163,11 +199,11 @@ class Simulator:
         )
         log = completed.stdout + completed.stderr
         (folder / "run.log").write_text(log)
-        if completed.returncode != 0:
-            raise SpiceError(f"{folder}: ngspice exited with {completed.returncode}")
         errors = find_errors(log)
         if errors:
             raise SpiceError(f"{folder}: {errors[0]}")
+        if completed.returncode != 0:
+            raise SpiceError(f"{folder}: ngspice exited with {completed.returncode}")
         values = parse_values(completed.stdout, folder)
         figures = {name: found[0] for name, found in values.items() if len(found) == 1}
         missing = [n for n in expect if n not in values]

@@ -1,8 +1,8 @@
 bandgap dc: temperature sweep, box-method TC and supply current
 VDD vdd 0 {vdd}
 Xdut vdd 0 vref bandgap
-* start the operating point near the block's own, which the solver otherwise misses or never reaches at some corners
-.nodeset v(xdut.pg)={vdd-1.2} v(xdut.x)=0.6 v(xdut.y)=0.6
+* start from the sized operating point, which the solver otherwise reaches only by slow gmin stepping or not at all
+.include $ROOT/netlist/bandgap.nodeset
 .control
 dc temp -40 125 5
 let idd = -i(vdd) * 1e6

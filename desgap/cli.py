@@ -3,7 +3,7 @@ import json
 import sys
 from pathlib import Path
 
-from desgap import design, gmid, kit, netlist
+from desgap import design, gmid, kit, netlist, nodeset, spice
 from desgap.layout import devices, npn_array, resistor_array
 from desgap.rules import guard_ring
 
@@ -35,8 +35,10 @@ def write_netlists(values, folder):
     for name, (text, _) in cells(values).items():
         (folder / f"{name}.spice").write_text(text())
         print(f"wrote {folder / name}.spice")
-    (folder / "bandgap.spice").write_text(netlist.block(values, f"`{GENERATOR}` from designs/bandgap.json"))
+    text = netlist.block(values, f"`{GENERATOR}` from designs/bandgap.json")
+    (folder / "bandgap.spice").write_text(text)
     print(f"wrote {folder / 'bandgap'}.spice")
+    print(f"wrote {nodeset.write(text, folder, f'`{GENERATOR}` from designs/bandgap.json')}")
 
 
 def write_layouts(values, folder):
@@ -59,16 +61,22 @@ def check_rules(values, folder, reports):
 
 
 def size(args):
-    from desgap import spec
-    from desgap.sizing import block
+    from desgap import noise, spec
+    from desgap.sizing import block, core
 
     try:
         relations = json.loads(Path(args.relations).read_text())
     except (FileNotFoundError, json.JSONDecodeError) as error:
         print(f"desgap size: {args.relations}: {error}; run `desgap relations` first", file=sys.stderr)
         return 1
-    sizer = block.Sizer(spec.load(), args.tables, relations, jobs=args.jobs)
-    values, report = sizer.run({"i0": 5e-6})
+
+    # a failed run or a missed budget leaves the committed design as it was
+    try:
+        sizer = block.Sizer(spec.load(), args.tables, relations, jobs=args.jobs)
+        values, report = sizer.run({"i0": 5e-6})
+    except (core.SizingError, spice.SpiceError, noise.NoiseError, gmid.GmidError, kit.KitError, ValueError) as error:
+        print(f"desgap size: {error}", file=sys.stderr)
+        return 1
     block.write_design(values, args.design, "desgap size")
     path = Path(args.report)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -140,7 +148,7 @@ def main(argv=None):
             write_layouts(values, Path(args.out))
         elif args.step == "rules":
             return check_rules(values, Path(args.gds), Path(args.out))
-    except (design.DesignError, kit.KitError, ValueError) as error:
+    except (design.DesignError, kit.KitError, nodeset.NodesetError, spice.SpiceError, ValueError) as error:
         print(f"desgap {args.step}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -312,9 +312,9 @@ def netlist_text(netlist):
     return netlist
 
 
-def deck(text, corner, temp, cload):
+def deck(text, corner, temp, cload, nodeset=None):
     """benches/noise.sp as signoff runs it, also printing every element's contribution at 10 kHz."""
-    bench = benches.deck("noise", text, corner, temp=temp, cload=cload)
+    bench = benches.deck("noise", text, corner, temp=temp, cload=cload, nodeset=nodeset)
     marker = "setplot noise1\n"
     if marker not in bench or f"lin 1 {FREQUENCY:g} {FREQUENCY:g} 1" not in bench.replace("10k", f"{FREQUENCY:g}"):
         raise NoiseError("benches/noise.sp no longer sweeps one point at 10 kHz with element densities")
@@ -356,8 +356,11 @@ def analyse(netlist, corner, temp, cload, root="build/bandgap/noise", simulator=
     return report(read_spectrum(result.folder / SPECTRUM), cells, corner, temp, cload)
 
 
-def worst(netlist, temp=WORST_TEMP, loads=LOADS, root="build/bandgap/noise", jobs=None):
-    """The ranking of the worst case over every corner of the table and every load, with each case's total."""
+def worst(netlist, temp=WORST_TEMP, loads=LOADS, root="build/bandgap/noise", jobs=None, nodeset=None):
+    """The ranking of the worst case over every corner of the table and every load, with each case's total.
+
+    `nodeset` is the netlist's own operating point, where the netlist is not the committed one.
+    """
     text = netlist_text(netlist)
     cells = hierarchy(text)
     cases = {}
@@ -365,7 +368,8 @@ def worst(netlist, temp=WORST_TEMP, loads=LOADS, root="build/bandgap/noise", job
         for cload in loads:
             cases[run_name(corner, temp, cload)] = (corner, cload)
     simulator = spice.Simulator(root, jobs=jobs or os.cpu_count(), runs=len(cases))
-    results = simulator.run_all({name: deck(text, corner, temp, cload) for name, (corner, cload) in cases.items()})
+    decks = {name: deck(text, corner, temp, cload, nodeset) for name, (corner, cload) in cases.items()}
+    results = simulator.run_all(decks)
     reports = [
         report(read_spectrum(results[name].folder / SPECTRUM), cells, corner, temp, cload)
         for name, (corner, cload) in cases.items()

@@ -129,6 +129,19 @@ def test_flicker_leader_gets_length():
     assert move.targets.source_gm_id == 3.5
 
 
+@pytest.mark.parametrize("flicker, length, gm_id", [(0.49, 10.0, 3.5), (0.51, 12.5, 4.0)])
+def test_flicker_share_just_either_side_of_the_rule(flicker, length, gm_id):
+    move = step([("MB", 0.3, flicker)])
+    assert (move.targets.source_length, move.targets.source_gm_id) == (length, gm_id)
+
+
+@pytest.mark.parametrize("load_gm_id, moved, pair_gm_id", [(5.5, "MN1", 20.0), (5.0, "MP1", 21.0)])
+def test_load_gm_id_at_its_floor_passes_to_the_next_contributor(load_gm_id, moved, pair_gm_id):
+    move = step([("MN1", 0.4, 0.1), ("MP1", 0.2, 0.1)], amplifier.Targets(load_gm_id=load_gm_id))
+    assert not move.stopped and move.rule.startswith(moved)
+    assert (move.targets.load_gm_id, move.targets.pair_gm_id) == (5.0, pair_gm_id)
+
+
 def test_bounds_pass_to_the_next_contributor_in_both_orders():
     bounded = amplifier.Targets(pair_gm_id=rules.PAIR_GM_ID_MAX)
     for ranking in ([("MP1", 0.4, 0.1), ("MN1", 0.2, 0.7)], [("MN1", 0.2, 0.7), ("MP1", 0.4, 0.1)]):

@@ -2,7 +2,7 @@ import json
 import math
 from pathlib import Path
 
-from desgap import benches, kit, netlist, noise, spice
+from desgap import benches, kit, netlist, nodeset, noise, spice
 from desgap.layout import resistor_array
 from desgap.sizing import amplifier, core, rules
 
@@ -63,17 +63,21 @@ def delta_vbe(simulator, units, i0, corner):
 
 
 class Sizer:
-    def __init__(self, specification, tables, relations, root="build/bandgap/size", jobs=None, log=print):
+    def __init__(self, specification, tables, relations, root="build/bandgap/size", jobs=None, log=print,
+                 simulator=None):
         self.spec = specification
         self.tables = tables
         self.relations = relations
         self.root = Path(root)
-        self.simulator = spice.Simulator(self.root / "runs", jobs=jobs, runs=20000)
+        self.jobs = jobs
+        self.simulator = simulator or spice.Simulator(self.root / "runs", jobs=jobs, runs=20000)
         self.log = log
+        self.nodesets = {}
         self.tt = specification.corners["tt"]
         rows = specification.rows
         self.noise_budget = MARGIN * rows["noise"].maximum
-        self.supply_budget = MARGIN * rows["supply_current"].maximum * 1e-6
+        self.supply_budget_ua = MARGIN * rows["supply_current"].maximum
+        self.supply_budget = self.supply_budget_ua * 1e-6
         self.tc_budget = MARGIN * rows["tc"].maximum
         self.mismatch_budget = MISMATCH_BUDGET
         self.report = {"budgets": {"noise_nv": self.noise_budget, "supply_ua": self.supply_budget * 1e6,
@@ -88,11 +92,26 @@ class Sizer:
     def text(self, values):
         return netlist.block(values, "`desgap size`")
 
+    def operating_point(self, text):
+        """The candidate's own nodeset file, solved once for each netlist.
+
+        The committed nodeset belongs to the committed design. On a candidate with other resistor
+        strings it pins nets to another string's voltages, and a mismatch sample then fails to converge.
+        """
+        if text not in self.nodesets:
+            name = f"nodeset_{len(self.nodesets) + 1}.nodeset"
+            self.nodesets[text] = nodeset.write(text, self.root / "nodesets", "`desgap size`", name, self.simulator)
+        return self.nodesets[text]
+
     def noise(self, values, tag):
-        return noise.worst(self.text(values), loads=("1p",), root=str(self.root / f"noise_{tag}"))
+        text = self.text(values)
+        return noise.worst(text, loads=("1p",), root=str(self.root / f"noise_{tag}"), jobs=self.jobs,
+                           nodeset=self.operating_point(text))
 
     def supply(self, values, tag):
-        figures = core.dc_figures(self.simulator, self.text(values), self.spec.corners, f"supply_{tag}")
+        text = self.text(values)
+        figures = core.dc_figures(self.simulator, text, self.spec.corners, f"supply_{tag}",
+                                  nodeset=self.operating_point(text))
         worst, corner = core.worst(figures, "idd_ua")
         return worst * 1e-6, corner, figures
 
@@ -123,10 +142,11 @@ class Sizer:
             self.log(f"  {move.rule}")
             if move.stopped:
                 return values, targets, i0, steps
+            if step == NOISE_STEPS - 1:
+                # the last move is reported but not taken, so the design returned is one that was measured
+                record["rule"] += f", not taken after {NOISE_STEPS} steps"
+                return values, targets, i0, steps
             targets, i0 = move.targets, move.i0
-        values = self.values(units, i0, ratio, targets)
-        steps.append({"step": NOISE_STEPS, "rule": f"stopped after {NOISE_STEPS} steps"})
-        return values, targets, i0, steps
 
     def choose_ratio(self, values, low, high, tag):
         """The drawable R2/R1 in [low, high] with the least worst box TC over the eight corners."""
@@ -137,27 +157,36 @@ class Sizer:
             requested = low + i * RATIO_GRID
             drawable.setdefault(resistor_array.plan(values["r1_ohm"], requested).ratio, requested)
         seen = {}
+        figures = {}
 
         def worst_tc(drawn):
-            figures = core.dc_figures(self.simulator, self.text(dict(values, ratio=drawable[drawn])), corners,
-                                      f"ratio_{tag}_{drawn:.4f}")
-            seen[drawn] = {name: f["tc_ppm"][0] for name, f in figures.items()}
-            self.log(f"  ratio {drawn:.4f}: worst TC {max(seen[drawn].values()):.1f} ppm/C")
-            return max(seen[drawn].values())
+            text = self.text(dict(values, ratio=drawable[drawn]))
+            figures[drawn] = core.dc_figures(self.simulator, text, corners, f"ratio_{tag}_{drawn:.4f}",
+                                             nodeset=self.operating_point(text))
+            seen[drawn] = {name: f["tc_ppm"][0] for name, f in figures[drawn].items()}
+            worst, corner = core.worst(figures[drawn])
+            self.log(f"  ratio {drawn:.4f}: worst TC {worst:.1f} ppm/C at {corner}")
+            return worst
 
         drawn, worst, _ = core.minimise_points(worst_tc, list(drawable), RATIO_EVALUATIONS)
         best = {name: min(seen, key=lambda r: (seen[r][name], r)) for name in corners}
-        return drawable[drawn], drawn, worst, {"tc": seen[drawn], "best_evaluated_ratio": best,
+        _, tc_corner = core.worst(figures[drawn])
+        supply, supply_corner = core.worst(figures[drawn], "idd_ua")
+        return drawable[drawn], drawn, worst, {"tc": seen[drawn], "tc_corner": tc_corner,
+                                               "supply_ua": supply, "supply_corner": supply_corner,
+                                               "best_evaluated_ratio": best,
                                                "evaluated": {f"{r:.4f}": tc for r, tc in sorted(seen.items())}}
 
     def mismatch(self, values, tag, corners=("tt",) + CROSSINGS):
         found = {}
         text = self.text(values)
         for name in corners:
-            samples = core.monte_carlo(self.simulator, text, self.spec.corners[name], SAMPLES, f"mc_{tag}_{name}")
+            samples = core.monte_carlo(self.simulator, text, self.spec.corners[name], SAMPLES, f"mc_{tag}_{name}",
+                                       nodeset=self.operating_point(text))
+            worst, seed = core.worst(samples)
             values_tc = [s["tc_ppm"][0] for s in samples.values()]
-            found[name] = {"worst": max(values_tc), "mean": sum(values_tc) / len(values_tc)}
-            self.log(f"  {name}: worst of {SAMPLES} samples {max(values_tc):.1f} ppm/C")
+            found[name] = {"worst": worst, "seed": seed, "mean": sum(values_tc) / len(values_tc)}
+            self.log(f"  {name}: worst of {SAMPLES} samples {worst:.1f} ppm/C, seed {seed}")
         return found
 
     def run(self, start):
@@ -171,17 +200,34 @@ class Sizer:
             ratio_n, drawn, worst_tc, per_corner = self.choose_ratio(values, ratio - RATIO_SPAN, ratio + RATIO_SPAN, units)
             values["ratio"] = ratio_n
             mismatch = self.mismatch(values, units)
-            candidates.append({"units": units, "values": values, "noise_steps": steps, "ratio": ratio_n,
-                               "drawn_ratio": drawn, "worst_tc": worst_tc, "tc_per_corner": per_corner,
-                               "mismatch": mismatch})
-            if mismatch["tt"]["worst"] <= self.mismatch_budget:
-                break
+            candidate = {"units": units, "values": values, "noise_steps": steps, "ratio": ratio_n,
+                         "drawn_ratio": drawn, "worst_tc": worst_tc, "tc_corner": per_corner["tc_corner"],
+                         "tc_per_corner": per_corner, "mismatch": mismatch}
+            candidate["misses"] = self.misses(candidate)
+            candidates.append(candidate)
+            self.report["candidates"] = [{k: v for k, v in c.items() if k != "values"} for c in candidates]
+            if not candidate["misses"]:
+                self.report["chosen_units"] = units
+                return values, self.report
+            self.log("  " + "; ".join(candidate["misses"]))
             # the next count starts from this one's amplifier, which the unit count hardly moves
             targets, i0 = targets_n, i0_n
-        chosen = next((c for c in candidates if c["mismatch"]["tt"]["worst"] <= self.mismatch_budget), candidates[-1])
-        self.report["candidates"] = [{k: v for k, v in c.items() if k != "values"} for c in candidates]
-        self.report["chosen_units"] = chosen["units"]
-        return chosen["values"], self.report
+        raise core.SizingError("no unit count meets every budget: " + "; ".join(
+            f"n = {c['units']} misses {', '.join(c['misses'])}" for c in candidates))
+
+    def misses(self, candidate):
+        """Each budget that the candidate misses, with its value, where it was found and the excess."""
+        measured = candidate["noise_steps"][-1]
+        per_corner = candidate["tc_per_corner"]
+        mismatch = candidate["mismatch"]["tt"]
+        checks = [
+            ("noise", measured["noise_nv"], "nV/rtHz", measured["noise_corner"], self.noise_budget),
+            ("supply_current", per_corner["supply_ua"], "uA", per_corner["supply_corner"], self.supply_budget_ua),
+            ("tc", candidate["worst_tc"], "ppm/C", candidate["tc_corner"], self.tc_budget),
+            ("tc_mismatch", mismatch["worst"], "ppm/C", f"tt (seed {mismatch['seed']})", self.mismatch_budget),
+        ]
+        return [f"{name} {value:.2f} {unit} at {where}, {value - budget:.2f} {unit} over the budget of {budget:g} {unit}"
+                for name, value, unit, where, budget in checks if not value <= budget]
 
 
 def write_design(values, path, command):

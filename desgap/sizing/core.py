@@ -4,15 +4,19 @@ from desgap import benches
 from desgap.spice import SpiceError
 
 GOLDEN = (math.sqrt(5) - 1) / 2
+# signoff numbers its mismatch samples from seed 1, so the sizing draws its own far above them,
+# and the samples that the row checks are never the ones the design was chosen on
+FIRST_SEED = 100001
 
 
 class SizingError(RuntimeError):
     pass
 
 
-def dc_figures(simulator, netlist, corners, tag, seed=None):
+def dc_figures(simulator, netlist, corners, tag, seed=None, nodeset=None):
     """The dc bench at each corner: {corner name: figures}."""
-    decks = {f"{tag}_{name}": benches.deck("dc", netlist, corner, seed=seed) for name, corner in corners.items()}
+    decks = {f"{tag}_{name}": benches.deck("dc", netlist, corner, seed=seed, nodeset=nodeset)
+             for name, corner in corners.items()}
     results = simulator.run_all(decks)
     return {name: results[f"{tag}_{name}"].values for name in corners}
 
@@ -107,11 +111,12 @@ def minimise_points(objective, points, evaluations):
     return points[best], seen[best], [(points[i], y) for i, y in seen.items()]
 
 
-def monte_carlo(simulator, netlist, corner, samples, tag):
+def monte_carlo(simulator, netlist, corner, samples, tag, nodeset=None):
     """The dc bench on `samples` fixed-seed mismatch samples at one corner: {seed: figures}."""
-    decks = {f"{tag}_{seed}": benches.deck("dc", netlist, corner, seed=seed) for seed in range(1, samples + 1)}
+    seeds = range(FIRST_SEED, FIRST_SEED + samples)
+    decks = {f"{tag}_{seed}": benches.deck("dc", netlist, corner, seed=seed, nodeset=nodeset) for seed in seeds}
     try:
         results = simulator.run_all(decks)
     except SpiceError as error:
         raise SizingError(f"a mismatch sample failed: {error}") from None
-    return {seed: results[f"{tag}_{seed}"].values for seed in range(1, samples + 1)}
+    return {seed: results[f"{tag}_{seed}"].values for seed in seeds}

@@ -1,0 +1,245 @@
+import json
+import math
+import re
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from desgap import cli, kit, netlist, nodeset, noise, spec, spice
+from desgap.sizing import block, core
+
+TABLES = Path(__file__).parent / "cases" / "gmid_sizing"
+TT = kit.corners()["tt"]
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+THERMAL_VOLTAGE = BOLTZMANN * (27 + 273.15) / CHARGE
+RELATIONS = {"kit": {"core": {"24": {"optimum": {"ratio": 7.6}}}}}
+
+# no node has a DC path: a current source drives vref into a capacitor, and pg, x and y, which
+# the benches' starting guess names, hang on capacitors alone
+NO_DC_PATH = """.subckt bandgap VDD VSS VREF
+I1 VSS VREF 1u
+C1 VREF VSS 1p
+C2 pg VSS 1p
+C3 x VSS 1p
+C4 y VSS 1p
+.ends bandgap
+"""
+
+
+class DiodePair:
+    """Answers the delta_vbe deck as ideal diodes with 2 kOhm of emitter resistance a unit.
+
+    The resistance makes the answer depend on the current per unit, so a wrong test current or a
+    wrong unit count in the deck shows in the result.
+    """
+
+    EMITTER_RESISTANCE = 2e3
+
+    def run(self, name, deck, expect=()):
+        currents = dict(re.findall(r"^(I[12]) \S+ \S+ (\S+)$", deck, re.M))
+        first = float(currents["I1"]) / len(re.findall(r"^XQ1_", deck, re.M))
+        second = float(currents["I2"]) / len(re.findall(r"^XQ2_", deck, re.M))
+        delta = THERMAL_VOLTAGE * math.log(first / second) + self.EMITTER_RESISTANCE * (first - second)
+        return spice.Result(name, Path(name), {"delta": delta}, "")
+
+
+def test_delta_vbe_of_one_unit_at_5_ua(tmp_path):
+    simulator = spice.Simulator(tmp_path / "runs", jobs=1, runs=1)
+    found = block.delta_vbe(simulator, 1, 5e-6, TT)
+    assert found == pytest.approx(THERMAL_VOLTAGE * math.log(8), rel=0.05)
+
+
+@pytest.mark.parametrize("units, i0", [(1, 5e-6), (4, 5e-6), (4, 10e-6)])
+def test_values_take_r1_from_delta_vbe(tmp_path, units, i0):
+    sizer = block.Sizer(spec.load(), TABLES, RELATIONS, root=tmp_path, simulator=DiodePair())
+    values = sizer.values(units, i0, 7.6, block.amplifier.Targets())
+
+    # hand calculation: Vt ln 8 plus the emitter drops at I0/n and I0/8n
+    per_unit = i0 / units
+    delta = THERMAL_VOLTAGE * math.log(8) + DiodePair.EMITTER_RESISTANCE * (per_unit - per_unit / 8)
+    assert values["dvbe"] == pytest.approx(delta, rel=1e-6)
+    assert values["r1_ohm"] == pytest.approx(delta / i0, abs=0.05)
+    assert values["i0"] == i0 and values["units"] == units
+
+
+class Runs:
+    """Stand-ins for every run of the sizing, answering from the design that the netlist writer was given.
+
+    `noise_nv` lists the worst noise of each noise run in turn (the last one repeats). `tc` and
+    `supply` give the figures of some corners, the others print 10 ppm/C and 30 uA, and every
+    corner answers in the table's order or, with `reverse`, the other way round. `mismatch` gives
+    the worst sample at tt for each unit count. Each run records its netlist and the nodeset it was given.
+    """
+
+    def __init__(self, monkeypatch, noise_nv=(250.0,), tc=None, supply=None, mismatch=None, reverse=False):
+        names = list(kit.corners())
+        self.noise_nv = list(noise_nv)
+        self.tc = dict.fromkeys(names, 10.0) | (tc or {"ss_lv": 20.0})
+        self.supply = dict.fromkeys(names, 30.0) | (supply or {"ss_lv": 45.0})
+        self.mismatch = mismatch or {24: 20.0}
+        self.corners = names[::-1] if reverse else names
+        self.noise_runs = 0
+        self.solved = []
+        self.given = []
+        monkeypatch.setattr(block, "delta_vbe", lambda simulator, units, i0, corner: 0.055)
+        monkeypatch.setattr(nodeset, "solve", self.solve)
+        monkeypatch.setattr(netlist, "block", self.netlist)
+        monkeypatch.setattr(noise, "worst", self.noise)
+        monkeypatch.setattr(core, "dc_figures", self.dc_figures)
+        monkeypatch.setattr(core, "monte_carlo", self.monte_carlo)
+        # whole rppd units draw the ratio in steps of about 0.02
+        monkeypatch.setattr(block.resistor_array, "plan", lambda r1, ratio: SimpleNamespace(ratio=round(ratio, 2)))
+
+    @staticmethod
+    def netlist(values, command):
+        return json.dumps({"units": values["units"], "i0": values["i0"], "ratio": values["ratio"]})
+
+    def solve(self, text, simulator, name):
+        self.solved.append(text)
+        return {"vref": 1.2}
+
+    def noise(self, text, loads=(), root="", jobs=None, nodeset=None):
+        self.given.append((text, nodeset))
+        total = self.noise_nv[min(self.noise_runs, len(self.noise_nv) - 1)]
+        self.noise_runs += 1
+        devices = [{"name": "r.xdut.xres.xr1", "share": 0.4, "flicker_share": 0.0}]
+        return {"total_nv": total, "corner": "ss_lv", "devices": devices}
+
+    def dc_figures(self, simulator, text, corners, tag, seed=None, nodeset=None):
+        self.given.append((text, nodeset))
+        return {name: {"tc_ppm": [self.tc[name]], "idd_ua": [self.supply[name]]} for name in self.corners}
+
+    def monte_carlo(self, simulator, text, corner, samples, tag, nodeset=None):
+        self.given.append((text, nodeset))
+        units = json.loads(text)["units"]
+        worst = self.mismatch[units] if corner.name == "tt" else 50.0
+        return {i + 1: {"tc_ppm": [worst - 3.0 * (i % 3)]} for i in range(samples)}
+
+
+def sizer(tmp_path):
+    return block.Sizer(spec.load(), TABLES, RELATIONS, root=tmp_path, simulator=DiodePair(), log=lambda text: None)
+
+
+@pytest.mark.parametrize("worst, chosen", [(30.0, 24), (30.01, 32)])
+def test_mismatch_budget_just_past(tmp_path, monkeypatch, worst, chosen):
+    Runs(monkeypatch, mismatch={24: worst, 32: 25.0})
+    values, report = sizer(tmp_path).run({"i0": 5e-6})
+    assert values["units"] == chosen == report["chosen_units"]
+    assert [c["units"] for c in report["candidates"]] == [24, 32][: 1 + (chosen == 32)]
+
+
+@pytest.mark.parametrize("first, steps", [(270.0, 1), (270.01, 2)])
+def test_noise_budget_just_past(tmp_path, monkeypatch, first, steps):
+    Runs(monkeypatch, noise_nv=(first, 262.0))
+    values, report = sizer(tmp_path).run({"i0": 5e-6})
+    found = report["candidates"][0]["noise_steps"]
+    assert [s["noise_nv"] for s in found] == [first, 262.0][:steps]
+    assert values["i0"] == pytest.approx(5e-6 * 1.1 ** (steps - 1))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("cold, hot", [(12.0, 35.9), (35.9, 12.0)])
+def test_worst_corner_tc_in_both_orders(tmp_path, monkeypatch, reverse, cold, hot):
+    Runs(monkeypatch, tc={"tt": cold, "ss_lv": hot}, reverse=reverse)
+    _, report = sizer(tmp_path).run({"i0": 5e-6})
+    candidate = report["candidates"][0]
+    assert candidate["worst_tc"] == 35.9
+    assert candidate["tc_corner"] == ("ss_lv" if hot > cold else "tt")
+
+
+@pytest.mark.parametrize("tc, fails", [(36.0, False), (36.01, True)])
+def test_tc_budget_just_past(tmp_path, monkeypatch, tc, fails):
+    Runs(monkeypatch, tc={"tt": 12.0, "ss_lv": tc}, mismatch={n: 20.0 for n in block.UNITS})
+    if fails:
+        with pytest.raises(core.SizingError, match=r"tc 36\.01 ppm/C at ss_lv, 0\.01 ppm/C over"):
+            sizer(tmp_path).run({"i0": 5e-6})
+    else:
+        assert sizer(tmp_path).run({"i0": 5e-6})[1]["chosen_units"] == 24
+
+
+@pytest.mark.parametrize("supply, fails", [(54.0, False), (54.01, True)])
+def test_supply_budget_just_past(tmp_path, monkeypatch, supply, fails):
+    Runs(monkeypatch, supply={"tt": supply, "ss_lv": 40.0}, mismatch={n: 20.0 for n in block.UNITS})
+    if fails:
+        with pytest.raises(core.SizingError, match=r"supply_current 54\.01 uA at tt, 0\.01 uA over"):
+            sizer(tmp_path).run({"i0": 5e-6})
+    else:
+        assert sizer(tmp_path).run({"i0": 5e-6})[1]["chosen_units"] == 24
+
+
+def test_noise_missed_after_the_last_step(tmp_path, monkeypatch):
+    Runs(monkeypatch, noise_nv=(281.5,), mismatch={n: 20.0 for n in block.UNITS})
+    sizing = sizer(tmp_path)
+    with pytest.raises(core.SizingError, match=r"noise 281\.50 nV/rtHz at ss_lv, 11\.50 nV/rtHz over"):
+        sizing.run({"i0": 5e-6})
+
+    # the design of a candidate is the last one measured, not one made by a move after it
+    steps = sizing.report["candidates"][0]["noise_steps"]
+    assert len(steps) == block.NOISE_STEPS and all("noise_nv" in s for s in steps)
+    assert "not taken" in steps[-1]["rule"]
+
+
+def test_every_run_starts_from_its_own_netlists_nodeset(tmp_path, monkeypatch):
+    runs = Runs(monkeypatch, noise_nv=(275.0, 262.0), mismatch={24: 31.0, 32: 25.0})
+    sizing = sizer(tmp_path)
+    sizing.run({"i0": 5e-6})
+    texts = {text for text, _ in runs.given}
+    assert len(texts) > 2
+    assert sorted(runs.solved) == sorted(texts)
+    for text, path in runs.given:
+        assert path == sizing.nodesets[text] and path.is_file()
+    assert len({path for _, path in runs.given}) == len(texts)
+    assert "v(vref)=1.2000" in sizing.nodesets[runs.given[0][0]].read_text()
+
+
+def size_command(tmp_path, *extra):
+    relations = tmp_path / "relations.json"
+    relations.write_text(json.dumps(RELATIONS))
+    return cli.main(["--design", str(tmp_path / "bandgap.json"), "size", "--tables", str(TABLES),
+                     "--relations", str(relations), "--report", str(tmp_path / "sizing.json"), *extra])
+
+
+def test_no_candidate_fails_the_size_step(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    Runs(monkeypatch, mismatch={24: 41.0, 32: 36.0, 48: 33.0, 64: 31.5})
+    assert size_command(tmp_path) != 0
+    message = capsys.readouterr().err
+    assert "Traceback" not in message
+    assert "tc_mismatch 31.50 ppm/C at tt" in message and "1.50 ppm/C over the budget of 30 ppm/C" in message
+    assert "n = 64" in message
+    assert not (tmp_path / "bandgap.json").exists()
+
+
+def test_failed_deck_fails_the_size_step(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(netlist, "block", lambda values, command: NO_DC_PATH)
+    assert size_command(tmp_path, "--jobs", "3") != 0
+    message = capsys.readouterr().err
+    assert "Traceback" not in message
+    folders = [Path(word.rstrip(":,")) for word in message.split() if word.startswith(str(tmp_path))]
+    runs = [p for f in folders for p in (f, *f.parents) if (p / "deck.sp").is_file()]
+    assert runs, f"no run folder named in {message!r}"
+    assert not (tmp_path / "bandgap.json").exists()
+
+
+class Decks:
+    def __init__(self):
+        self.decks = {}
+
+    def run_all(self, decks, expect=()):
+        self.decks.update(decks)
+        return {name: spice.Result(name, Path(name), {}, "", {"tc_ppm": [10.0]}) for name in decks}
+
+
+def test_sizing_samples_stay_clear_of_signoff_samples():
+    # signoff draws every row's samples from seed 1 upwards
+    signoff = set(range(1, max(row.samples for row in spec.load().rows.values()) + 1))
+    assert signoff
+    simulator = Decks()
+    found = core.monte_carlo(simulator, ".subckt bandgap VDD VSS VREF\n.ends", TT, block.SAMPLES, "mc")
+    seeds = {int(re.search(r"^\.option seed=(\d+)", deck, re.M)[1]) for deck in simulator.decks.values()}
+    assert seeds == set(found) and len(seeds) == block.SAMPLES
+    assert min(seeds) == 100001
+    assert not seeds & signoff

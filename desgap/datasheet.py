@@ -1,5 +1,8 @@
 import csv
 import json
+import math
+import re
+import statistics
 from pathlib import Path
 
 from desgap import design, spec
@@ -8,6 +11,12 @@ VALUES = Path("build/signoff/bandgap/spec/values.csv")
 SIZING = Path("build/bandgap/sizing.json")
 NOISE = Path("build/bandgap/noise.json")
 OUT = Path("doc/bandgap.rst")
+
+# the spellings of signoff's "where" column in values.csv: the corner alone, the corner with the
+# row's conditions, one mismatch sample, or signoff's own statistic over the samples
+WHERE = re.compile(
+    r"(?P<corner>\w+)(?: sample (?P<sample>\d+)|, (?P<statistic>\S+) of \d+ samples|(?: \w+=\S+)+)?"
+)
 
 
 class DatasheetError(RuntimeError):
@@ -37,6 +46,8 @@ def read_values(path=VALUES):
             found.setdefault(row["row"], []).append((row["where"], value, row["unit"], row["netlist"]))
         except (KeyError, TypeError, ValueError):
             raise DatasheetError(f"{path}:{number}: not a row of values: {row}") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}:{number}: {row['row']} = {row['value']} is not a measured value")
     if not found:
         raise DatasheetError(f"{path}: no values")
     return found
@@ -60,15 +71,42 @@ def corner_table(values, specification):
         if not found:
             rows.append([row.name, _limit(row), *["not run"] * len(corners)])
             continue
-        cells = []
-        for corner in corners:
-            measured = [v for where, v, _, _ in found if where.split()[0].rstrip(",") == corner]
-            if not measured:
-                cells.append("")
-                continue
-            cells.append(f"{_worst(row, measured):.4g}")
+        placed = _place(row, found, corners)
+        cells = [f"{_cell(row, placed[corner], corner):.4g}" if placed[corner] else "" for corner in corners]
         rows.append([row.name, _limit(row), *cells])
     return table(header, rows)
+
+
+def _place(row, found, corners):
+    """The row's values by corner, as (where, match, value, netlist); a value that fits no corner is an error."""
+    placed = {corner: [] for corner in corners}
+    for where, value, _, netlist in found:
+        match = WHERE.fullmatch(where)
+        if not match or match["corner"] not in placed:
+            raise DatasheetError(f"{row.name}: where {where!r} names no corner of the specification")
+        if match["statistic"] and not row.statistic:
+            raise DatasheetError(f"{row.name}: where {where!r} gives a statistic to a row of single values")
+        if row.statistic and not (match["sample"] or match["statistic"]):
+            raise DatasheetError(f"{row.name}: where {where!r} gives no sample to a row of the {row.statistic} of samples")
+        placed[match["corner"]].append((where, match, value, netlist))
+    return placed
+
+
+def _cell(row, entries, corner):
+    given = [entry for entry in entries if entry[1]["statistic"]]
+    for where, match, _, _ in given:
+        if match["statistic"] != row.statistic:
+            raise DatasheetError(f"{row.name}: where {where!r} gives a statistic the row does not ask for")
+    if given:
+        if len(given) > 1:
+            raise DatasheetError(f"{row.name}: {len(given)} figures at {corner}: {', '.join(w for w, *_ in given)}")
+        return given[0][2]
+
+    # without signoff's figure, the statistic comes from the samples of one netlist
+    netlists = sorted({netlist for *_, netlist in entries})
+    if row.statistic and len(netlists) > 1:
+        raise DatasheetError(f"{row.name}: samples of {' and '.join(netlists)} at {corner} in one statistic")
+    return _worst(row, [value for _, _, value, _ in entries])
 
 
 def _limit(row):
@@ -81,11 +119,27 @@ def _limit(row):
 
 
 def _worst(row, measured):
-    if row.maximum is not None and row.minimum is None:
-        return max(measured)
-    if row.minimum is not None and row.maximum is None:
-        return min(measured)
-    return max(measured, key=lambda v: max(abs(v - (row.minimum or v)), abs(v - (row.maximum or v))))
+    """The value with the least margin to the row's limits, or the row's statistic over the samples."""
+    if row.statistic:
+        if row.statistic != "sigma":
+            raise DatasheetError(f"{row.name}: no figure from signoff, and the {row.statistic} of samples is not computed here")
+        if len(measured) < 2:
+            raise DatasheetError(f"{row.name}: a sigma needs two samples or more, got {len(measured)}")
+        # sample sigma (n - 1), as signoff reports it
+        return statistics.stdev(sorted(measured))
+    if row.minimum is None and row.maximum is None:
+        raise DatasheetError(f"{row.name}: neither a limit nor a statistic")
+    # equal margins on either side of a window go to the lower value, whatever the order
+    return min(measured, key=lambda value: (_margin(row, value), value))
+
+
+def _margin(row, value):
+    margins = []
+    if row.minimum is not None:
+        margins.append(value - row.minimum)
+    if row.maximum is not None:
+        margins.append(row.maximum - value)
+    return min(margins)
 
 
 def device_table(devices):
@@ -105,39 +159,62 @@ def noise_table(found, count=8):
 
 
 def operating_point(netlist_text, simulator):
-    """Node voltages and the supply current at tt and 27 C, from one operating-point run."""
-    from desgap import benches, kit
+    """Node voltages, supply current and saturation margins at tt and 27 C, from one operating-point run."""
+    from desgap import benches, kit, nodeset
 
     corner = kit.corners()["tt"]
-    nodes = ["vref", "xdut.x", "xdut.y", "xdut.pg", "xdut.tail", "xdut.xamp.o1", "xdut.xamp.d1", "xdut.xstartup.s"]
     lines = [
         "operating point",
         *corner.model_lines(),
         f".option {benches.options()}",
         ".temp 27",
+        f".param vdd={corner.vdd}",
         netlist_text.rstrip(),
-        f"VDD vdd 0 {corner.vdd}",
+        "VDD vdd 0 {vdd}",
         "Xdut vdd 0 vref bandgap",
-        f".nodeset v(xdut.pg)={corner.vdd - 1.2} v(xdut.x)=0.6 v(xdut.y)=0.6",
+        f".include {nodeset.COMMITTED}",
         ".control",
         "op",
         "let idd = -i(vdd) * 1e6",
         'echo "idd_ua = $&idd"',
     ]
-    for i, node in enumerate(nodes):
-        lines += [f"let node{i} = v({node})", f'echo "node{i} = $&node{i}"']
+    for i, node in enumerate(NODES):
+        name = node if node == "vref" else f"xdut.{node}"
+        lines += [f"let node{i} = v({name})", f'echo "node{i} = $&node{i}"']
     for i, (device, model) in enumerate(SATURATION):
         for quantity in ("vds", "vdss"):
             lines += [f"let {quantity}{i} = abs(@n.xdut.{device}.{model}[{quantity}])", f'echo "{quantity}{i} = $&{quantity}{i}"']
     lines += [".endc", ".end"]
-    expect = ["idd_ua"] + [f"node{i}" for i in range(len(nodes))] + [f"vds{i}" for i in range(len(SATURATION))]
-    result = simulator.run("datasheet_op", "\n".join(lines), expect=expect)
-    found = {f"v({node.replace('xdut.', '')}) (V)": result.figures[f"node{i}"] for i, node in enumerate(nodes)}
-    found["supply current (uA)"] = result.figures["idd_ua"]
-    for i, (device, _) in enumerate(SATURATION):
-        found[f"{device.split('.')[-1]} |VDS| - |VDSAT| (V)"] = result.figures[f"vds{i}"] - result.figures[f"vdss{i}"]
-    return found
+    expect = ["idd_ua", *(f"node{i}" for i in range(len(NODES)))]
+    expect += [f"{quantity}{i}" for i in range(len(SATURATION)) for quantity in ("vds", "vdss")]
+    figures = simulator.run("datasheet_op", "\n".join(lines), expect=expect).figures
 
+    saturation = {}
+    for i, (device, _) in enumerate(SATURATION):
+        vds, vdsat = figures[f"vds{i}"], figures[f"vdss{i}"]
+        saturation[device.split(".")[-1]] = {"vds": vds, "vdsat": vdsat, "margin": vds - vdsat}
+    return {
+        "nodes": {node: figures[f"node{i}"] for i, node in enumerate(NODES)},
+        "supply_ua": figures["idd_ua"],
+        "saturation": saturation,
+    }
+
+
+def operating_table(point):
+    rows = [[f"v({node}) (V)", f"{value:.4f}"] for node, value in point["nodes"].items()]
+    rows.append(["supply current (uA)", f"{point['supply_ua']:.4f}"])
+    return table(["Node or current", "Value"], rows)
+
+
+def saturation_table(point):
+    rows = [
+        [device, f"{found['vds']:.4f}", f"{found['vdsat']:.4f}", f"{found['margin']:.4f}"]
+        for device, found in point["saturation"].items()
+    ]
+    return table(["Device", "|VDS| (V)", "|VDSAT| (V)", "|VDS| - |VDSAT| (V)"], rows)
+
+
+NODES = ["vref", "x", "y", "pg", "tail", "xamp.o1", "xamp.d1", "xstartup.s"]
 
 # one unit of each amplifier and mirror device whose saturation margin the operating point reports
 SATURATION = [
@@ -187,6 +264,11 @@ One operating-point run at tt and 27 C of the schematic (netlist/bandgap.spice),
 
 {operating}
 
+The saturation margin of one unit of each amplifier and mirror device is its |VDS| less the drain
+saturation voltage that the PSP model reports at the same bias.
+
+{saturation}
+
 Noise at 10 kHz
 ---------------
 
@@ -198,7 +280,8 @@ Specification
 -------------
 
 Each row at each corner, the worst value over the row's conditions, from ``signoff run signoff/bandgap.toml``
-on the {netlist} netlist. The mismatch row gives the worst of its 40 samples at tt. The block has no
+on the {netlist} netlist. The mismatch row gives the worst of its 40 samples at tt, and the vref_sigma
+row gives the sample sigma of vref at 27 C that signoff computes over the same samples. The block has no
 layout yet, so no row is signed off, and signoff/pending lists every open row with its reason.
 
 {corners}
@@ -266,7 +349,7 @@ def write(out=OUT, values_path=VALUES, sizing_path=SIZING, noise_path=NOISE, sim
              ", ".join(f"{chosen['mismatch'][c]['worst']:.1f}" for c in ("tt", "tslow_pfast", "tfast_pslow")) + " ppm/C"],
         ],
     )
-    operating = table(["Node or current", "Value"], [[k, f"{v:.4f}"] for k, v in point.items()])
+    operating = operating_table(point)
     ports = table(["Port", "Direction", "Description"], [
         ["VDD", "supply", "2.97 V to 3.63 V"],
         ["VSS", "ground", "substrate and every guard ring"],
@@ -278,7 +361,7 @@ def write(out=OUT, values_path=VALUES, sizing_path=SIZING, noise_path=NOISE, sim
     ])
     text = PROSE.format(
         sizing=sizing_path, noise=noise_path, values=values_path, ports=ports, core=core,
-        devices=device_table(values["devices"]), operating=operating,
+        devices=device_table(values["devices"]), operating=operating, saturation=saturation_table(point),
         noise_case=f"{found_noise['corner']} at {found_noise['temp']:g} C with {found_noise['cload'] * 1e12:g} pF, "
                    f"{found_noise['total_nv']:.1f} nV/rtHz",
         ranking=noise_table(found_noise), netlist=" and ".join(netlists),

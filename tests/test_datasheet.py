@@ -1,6 +1,8 @@
+import re
+
 import pytest
 
-from desgap import datasheet, spec
+from desgap import benches, datasheet, kit, spec, spice
 
 SPEC = spec.load()
 
@@ -32,7 +34,12 @@ def test_missing_values_fail(tmp_path):
         datasheet.read_values(tmp_path / "absent.csv")
 
 
-@pytest.mark.parametrize("text", ["row,where,value,unit,netlist\ntc,tt,lots,ppm/C,schematic\n", "row,where\n", "nothing\n"])
+@pytest.mark.parametrize("text", [
+    "row,where,value,unit,netlist\ntc,tt,lots,ppm/C,schematic\n",
+    "row,where,value,unit,netlist\ntc,tt,nan,ppm/C,schematic\n",
+    "row,where\n",
+    "nothing\n",
+])
 def test_garbled_values_fail(tmp_path, text):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_values(write(tmp_path, text))
@@ -42,3 +49,138 @@ def test_rows_without_values_say_so(tmp_path):
     values = datasheet.read_values(write(tmp_path, "row,where,value,unit,netlist\ntc,tt,12.5,ppm/C,schematic\n"))
     text = datasheet.corner_table(values, SPEC)
     assert "not run" in next(line for line in text.splitlines() if line.startswith("settling"))
+
+
+def table_rows(text):
+    rows = [line.split() for line in text.splitlines() if line and not line.startswith("=")]
+    return rows[1:]
+
+
+def values_of(tmp_path, lines):
+    return datasheet.read_values(write(tmp_path, "row,where,value,unit,netlist\n" + "\n".join(lines) + "\n"))
+
+
+def cell(text, row, corner):
+    header = next(line for line in text.splitlines() if line.startswith("Row "))
+    column = re.search(rf"(?<!\S){corner}(?!\S)", header).start()
+    line = next(line for line in text.splitlines() if line.startswith(f"{row} "))
+    return line[column:].split()[0] if len(line) > column and line[column] != " " else ""
+
+
+@pytest.fixture(scope="module")
+def operating(tmp_path_factory):
+    text = (kit.ROOT / "netlist" / "bandgap.spice").read_text()
+    simulator = spice.Simulator(tmp_path_factory.mktemp("operating"), jobs=1, runs=2)
+    point = datasheet.operating_point(text, simulator)
+    corner = kit.corners()["tt"]
+    bench = simulator.run("dc", benches.deck("dc", text, corner), expect=["vref_nom"])
+    return point, bench.figures["vref_nom"], corner
+
+
+def test_operating_point_amplifier_holds_x_and_y(operating):
+    point, _, _ = operating
+    assert abs(point["nodes"]["x"] - point["nodes"]["y"]) < 1e-3
+
+
+def test_operating_point_vref_matches_the_dc_bench(operating):
+    point, vref_nom, _ = operating
+    assert point["nodes"]["vref"] == pytest.approx(vref_nom, abs=1e-4)
+
+
+def test_operating_point_saturation_margin(operating):
+    point, _, corner = operating
+    # the branch C source has its drain on vref, about 2.3 V below its source on VDD
+    device = point["saturation"]["xmc"]
+    vds, vdsat = device["vds"], device["vdsat"]
+    assert vds == pytest.approx(corner.vdd - point["nodes"]["vref"], abs=1e-3)
+    assert 0.05 < vdsat < 1.0
+    assert device["margin"] == pytest.approx(vds - vdsat, abs=1e-9)
+    assert 0 < device["margin"] < vds
+
+    # hand calculation from the printed table
+    row = next(row for row in table_rows(datasheet.saturation_table(point)) if row[0] == "xmc")
+    printed_vds, printed_vdsat, printed_margin = (float(word) for word in row[1:4])
+    assert printed_margin == pytest.approx(printed_vds - printed_vdsat, abs=1.5e-4)
+    assert printed_margin == pytest.approx(device["margin"], abs=1e-4)
+
+
+@pytest.mark.parametrize("row, where", [
+    ("supply_current", "tt"),
+    ("psrr", "tt cload=1p temp=125"),
+    ("tc_mismatch", "tt sample 3"),
+])
+def test_corner_table_places_signoff_spellings(tmp_path, row, where):
+    values = values_of(tmp_path, [f"{row},{where},55.5,unit,schematic"])
+    assert cell(datasheet.corner_table(values, SPEC), row, "tt") == "55.5"
+
+
+@pytest.mark.parametrize("where", ["corner=tt", "TT", "nocorner", "", "tt,sample 3", "tt cload"])
+def test_corner_table_refuses_other_spellings(tmp_path, where):
+    values = values_of(tmp_path, [f'supply_current,"{where}",44.4,uA,schematic'])
+    with pytest.raises(datasheet.DatasheetError, match="supply_current") as error:
+        datasheet.corner_table(values, SPEC)
+    assert repr(where) in str(error.value)
+
+
+def two_sided(minimum, maximum):
+    return spec.Row(name="window", figure="dc.vref", minimum=minimum, maximum=maximum, unit="V")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_two_sided_row_is_nearest_a_limit(order):
+    # margins 0.01 V, 0.05 V and 0.001 V
+    assert datasheet._worst(SPEC.rows["vref_window"], [1.16, 1.20, 1.249][::order]) == 1.249
+    assert datasheet._worst(two_sided(1.15, 1.25), [1.20, 1.151][::order]) == 1.151
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_with_a_limit_of_zero(order):
+    assert datasheet._worst(two_sided(0.0, 1.0), [0.95, 0.5][::order]) == 0.95
+    assert datasheet._worst(two_sided(0.0, 1.0), [0.5, 0.02][::order]) == 0.02
+    low = spec.Row(name="low", figure="dc.vref", minimum=0.0)
+    assert datasheet._worst(low, [0.3, 0.1][::order]) == 0.1
+    high = spec.Row(name="high", figure="dc.vref", maximum=0.0)
+    assert datasheet._worst(high, [-0.3, -0.1][::order]) == -0.1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_one_sided_rows(order):
+    assert datasheet._worst(SPEC.rows["supply_current"], [44.4, 59.9][::order]) == 59.9
+    assert datasheet._worst(SPEC.rows["psrr"], [55.4, 50.1][::order]) == 50.1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_statistic_row_shows_the_sigma_of_the_samples(tmp_path, order):
+    lines = [f"vref_sigma,tt sample {n},{v},V,schematic" for n, v in enumerate([1.04646, 1.03783, 1.04007, 1.04380], 1)]
+    values = values_of(tmp_path, lines[::order])
+
+    # hand calculation, sample sigma as signoff takes it
+    mean = (1.04646 + 1.03783 + 1.04007 + 1.04380) / 4
+    squares = (1.04646 - mean) ** 2 + (1.03783 - mean) ** 2 + (1.04007 - mean) ** 2 + (1.04380 - mean) ** 2
+    sigma = (squares / 3) ** 0.5
+    assert sigma == pytest.approx(0.0038401, rel=1e-4)
+    assert float(cell(datasheet.corner_table(values, SPEC), "vref_sigma", "tt")) == pytest.approx(sigma, rel=1e-3)
+    samples = [1.04646, 1.03783, 1.04007, 1.04380][::order]
+    assert datasheet._worst(SPEC.rows["vref_sigma"], samples) == pytest.approx(sigma, rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_statistic_row_shows_signoff_figure(tmp_path, order):
+    # signoff writes one line per corner with its own statistic, and no per-sample values
+    lines = ['vref_sigma,"tt, sigma of 40 samples",0.004478,V,schematic', "vref_sigma,tt sample 1,1.04646,V,schematic",
+             "vref_sigma,tt sample 2,1.03783,V,schematic"]
+    values = values_of(tmp_path, lines[::order])
+    assert cell(datasheet.corner_table(values, SPEC), "vref_sigma", "tt") == "0.004478"
+
+
+@pytest.mark.parametrize("lines", [
+    ["vref_sigma,tt,1.04646,V,schematic"],
+    ["vref_sigma,tt sample 1,1.04646,V,schematic"],
+    ['vref_sigma,"tt, mean of 40 samples",1.04,V,schematic'],
+    ['supply_current,"tt, sigma of 40 samples",0.6,uA,schematic'],
+    ["vref_sigma,tt sample 1,1.04646,V,schematic", "vref_sigma,tt sample 2,1.03783,V,extracted"],
+    ['vref_sigma,"tt, sigma of 40 samples",0.0045,V,schematic', 'vref_sigma,"tt, sigma of 40 samples",0.0047,V,extracted'],
+])
+def test_statistic_that_cannot_be_placed_fails(tmp_path, lines):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.corner_table(values_of(tmp_path, lines), SPEC)

@@ -295,6 +295,8 @@ AMPLIFIER_GAIN = 1e4
 AMPLIFIER_SWING = 10e-3
 MIRROR_GM = 1e-3
 CORE_FIGURES = ("vref", "current", "ratio", "r1", "offset")
+CURRENT_WINDOW = (0.5, 1.5)
+RATIO_TOLERANCE = 1e-4
 
 
 STARTUP_CURRENT = 1e-6
@@ -445,11 +447,11 @@ def core_point(result, ratio):
     values = figures(result, CORE_FIGURES)
     rows = sweep(result, "core.txt", 3, CORE_STEP)
     lowest = min(row[2] for row in rows)
-    if not 0.5 * BRANCH_CURRENT < values["current"] < 1.5 * BRANCH_CURRENT:
+    if not CURRENT_WINDOW[0] <= values["current"] / BRANCH_CURRENT <= CURRENT_WINDOW[1]:
         raise RelationsError(f"{result.folder}: branch current {values['current']:.3e} A at 27 C, not the cell's")
     if startup_current(lowest) > 1e-12 * lowest:
         raise RelationsError(f"{result.folder}: the start-up current is not negligible at {lowest:.3e} A")
-    if abs(values["ratio"] / ratio - 1) > 1e-4:
+    if abs(values["ratio"] / ratio - 1) > RATIO_TOLERANCE:
         raise RelationsError(f"{result.folder}: R2/R1 measures {values['ratio']}, not {ratio}")
     return {
         "run": result.name,
@@ -493,6 +495,14 @@ def study(simulator, searches=SEARCH_COUNT, studies=STUDY_UNITS, bracket=RATIO_B
         return values
 
     minima = golden_section(evaluate, {count: bracket for count in studies}, searches)
+    found["core"] = core_table(minima, points)
+    found["search"] = {"method": "golden section", "bracket": list(bracket), "count": searches}
+    found["stretch"] = stretch_record(found["core"])
+    return found
+
+
+def core_table(minima, points):
+    """The optimum of each unit count, from its search minimum and the points the search ran."""
     core = {}
     for count, minimum in minima.items():
         best = next(point for point in points[count] if point["ratio"] == minimum.x)
@@ -505,17 +515,22 @@ def study(simulator, searches=SEARCH_COUNT, studies=STUDY_UNITS, bracket=RATIO_B
             "runs": len(points[count]),
             "points": points[count],
         }
-    found["core"] = core
-    found["search"] = {"method": "golden section", "bracket": list(bracket), "count": searches}
+    return core
 
-    highest = max(entry["optimum"]["vref_27_v"] for entry in core.values())
-    found["stretch"] = {
-        "window_v": list(STRETCH_WINDOW),
+
+def stretch_record(core, window=STRETCH_WINDOW):
+    """Whether the output at the optimum ratio of any unit count lies in the window, ends included."""
+    if not core:
+        raise RelationsError("no core entry to hold against the stretch window")
+    low, high = window
+    outputs = [entry["optimum"]["vref_27_v"] for entry in core.values()]
+    highest = max(outputs)
+    return {
+        "window_v": [low, high],
         "highest_vref_v": highest,
-        "reached": STRETCH_WINDOW[0] <= highest <= STRETCH_WINDOW[1],
-        "shortfall_v": STRETCH_WINDOW[0] - highest,
+        "reached": any(low <= vref <= high for vref in outputs),
+        "shortfall_v": low - highest,
     }
-    return found
 
 
 def document_values():
@@ -544,6 +559,40 @@ def table(widths, header, rows):
 
 def section(title, level="-"):
     return [title, level * len(title), ""]
+
+
+def core_rows(core):
+    rows = []
+    for entry in core.values():
+        best = entry["optimum"]
+        rows.append([
+            ":".join(str(u) for u in entry["units"]),
+            f"{entry['unit_current_a'] * 1e6:.3g} uA",
+            f"{best['ratio']:.3f}",
+            f"{(entry['bracket'][1] - entry['bracket'][0]) / 2:.4f}",
+            f"{entry['gain']:.2f}",
+            volts(best["vref_27_v"], 4),
+            f"{best['tc_ppm']:.2f}",
+            best["run"],
+        ])
+    return rows
+
+
+def stretch_paragraph(stretch, activation_energy):
+    low, high = stretch["window_v"]
+    verdict = "reaches" if stretch["reached"] else "does not reach"
+    opening = f"The plain three-branch cell {verdict} the stretch window of {low:.2f} V to {high:.2f} V."
+    if stretch["highest_vref_v"] >= low:
+        return f"{opening} Its highest output at the optimum ratio is {volts(stretch['highest_vref_v'], 4)}."
+    return (
+        f"{opening} At the optimum ratio its output stays at least {stretch['shortfall_v'] * 1e3:.0f} mV below "
+        "the window for every n in the table. The zero-TC output follows the Vbe extrapolated to 0 K, which lies "
+        "below the documents' silicon value at both currents of the Vbe table. The npn13G2 model card sets the "
+        f"activation energy of the saturation current to EA = {activation_energy:g} eV, and the plan attributes "
+        "the low level to the narrower bandgap of the SiGe base. A larger ratio would raise the output only by "
+        "giving up TC, and this study does not make that trade. A scaled output stays the rival design of the "
+        "stretch row."
+    )
 
 
 def render(data):
@@ -708,20 +757,7 @@ def render(data):
         "``core_n<n>_<step>``.",
         "",
     ]
-    rows = []
-    for count in STUDY_UNITS:
-        entry = core[str(count)]
-        best = entry["optimum"]
-        rows.append([
-            ":".join(str(u) for u in entry["units"]),
-            f"{entry['unit_current_a'] * 1e6:.3g} uA",
-            f"{best['ratio']:.3f}",
-            f"{(entry['bracket'][1] - entry['bracket'][0]) / 2:.4f}",
-            f"{entry['gain']:.2f}",
-            volts(best["vref_27_v"], 4),
-            f"{best['tc_ppm']:.2f}",
-            best["run"],
-        ])
+    rows = core_rows(core)
     rows.append([
         "documents", "", f"{value('ratio'):.1f} in their own topology", "", f"{value('gain'):.1f}",
         f"{value('vref_range_v')[0]:.2f} V to {value('vref_range_v')[1]:.2f} V", "", "",
@@ -741,20 +777,8 @@ def render(data):
         "",
     ]
 
-    stretch = kit_data["stretch"]
     lines += section("The stretch window")
-    verdict = "reaches" if stretch["reached"] else "does not reach"
-    lines += [
-        f"The plain three-branch cell {verdict} the stretch window of {stretch['window_v'][0]:.2f} V to "
-        f"{stretch['window_v'][1]:.2f} V. At the optimum ratio its output stays at least "
-        f"{stretch['shortfall_v'] * 1e3:.0f} mV below the window for every n in the table. The zero-TC output "
-        "follows the Vbe extrapolated to 0 K, which lies below the documents' silicon value at both currents of "
-        f"the Vbe table. The npn13G2 model card sets the activation energy of the saturation current to "
-        f"EA = {model['ea']:g} eV, and the plan attributes the low level to the narrower bandgap of the SiGe "
-        "base. A larger ratio would raise the output only by giving up TC, and this study does not make that "
-        "trade. A scaled output stays the rival design of the stretch row.",
-        "",
-    ]
+    lines += [stretch_paragraph(kit_data["stretch"], model["ea"]), ""]
     return "\n".join(lines).rstrip() + "\n"
 
 

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -165,3 +166,222 @@ def test_failed_study_writes_nothing(tmp_path, monkeypatch):
     out, doc = tmp_path / "relations.json", tmp_path / "relations.rst"
     assert relations.main(["--out", str(out), "--doc", str(doc), "--jobs", "1"]) == 1
     assert not out.exists() and not doc.exists()
+
+
+CASES = Path(__file__).parent / "cases" / "relations"
+
+
+def committed_result(name):
+    printed = CASES / f"{name}.out"
+    figures = spice.parse_figures(printed.read_text(), printed) if printed.exists() else {}
+    return spice.Result(name, CASES, figures, "")
+
+
+def committed_rows(file):
+    rows = {}
+    for line in (CASES / file).read_text().splitlines():
+        numbers = [float(word) for word in line.split()]
+        rows[round(numbers[0])] = numbers[1:]
+    return rows
+
+
+def copied_result(tmp_path, name, text=None, figures=None):
+    folder = tmp_path / name
+    folder.mkdir()
+    if text is not None:
+        (folder / f"{name}.txt").write_text(text)
+    return spice.Result(name, folder, committed_result(name).figures if figures is None else figures, "")
+
+
+def test_resistor_figures_match_a_hand_calculation():
+    # length of the 11 kOhm device from the two printed resistances, then R(T) of that device
+    # from the two columns at 26 C, 27 C and 28 C
+    r10, r50 = 2639.2, 12915.9
+    length = 10 + (11e3 - r10) * (50 - 10) / (r50 - r10)
+    rows = committed_rows("resistor.txt")
+    resistance = {t: rows[t][0] + (rows[t][1] - rows[t][0]) * (length - 10) / (50 - 10) for t in (26, 27, 28)}
+    tc1 = (resistance[28] - resistance[26]) / 2 / resistance[27]
+
+    found = relations.resistor_figures(committed_result("resistor"))
+    assert found["length_um"] == pytest.approx(length, abs=1e-6)
+    assert found["resistance_27_ohm"] == pytest.approx(11e3, rel=1e-5)
+    assert found["tc1_per_k"] == pytest.approx(tc1, rel=0.01)
+    assert tc1 == pytest.approx(162.9e-6, rel=0.01)
+    assert found["tc2_per_k2"] == pytest.approx(0.397e-6, rel=0.1)
+
+
+def test_resistor_figures_need_both_printed_resistances(tmp_path):
+    text = (CASES / "resistor.txt").read_text()
+    with pytest.raises(relations.RelationsError, match="no value printed for r2"):
+        relations.resistor_figures(copied_result(tmp_path, "resistor", text, {"r1": 2639.2}))
+
+
+def test_resistor_figures_refuse_swapped_lengths(tmp_path):
+    text = (CASES / "resistor.txt").read_text()
+    with pytest.raises(relations.RelationsError, match="measure 12915.9 and 2639.2 ohm"):
+        relations.resistor_figures(copied_result(tmp_path, "resistor", text, {"r1": 12915.9, "r2": 2639.2}))
+
+
+def test_resistor_figures_refuse_a_garbled_table(tmp_path):
+    text = (CASES / "resistor.txt").read_text().replace("e+03", "e+0x", 1)
+    with pytest.raises(spice.SpiceError, match="not a number"):
+        relations.resistor_figures(copied_result(tmp_path, "resistor", text))
+
+
+def test_resistor_figures_refuse_a_missing_table(tmp_path):
+    with pytest.raises(spice.SpiceError, match="no such table"):
+        relations.resistor_figures(copied_result(tmp_path, "resistor"))
+
+
+VT_SLOPE = 1.380649e-23 / 1.602176634e-19
+
+
+@pytest.mark.parametrize("column, name", [(0, "probe_fixed"), (1, "probe_ptat"), (2, "plan_fixed"), (3, "plan_ptat")])
+def test_vbe_figures_match_a_hand_calculation(column, name):
+    rows = committed_rows("vbe.txt")
+    vbe = rows[27][column]
+    slope = (rows[28][column] - rows[26][column]) / 2
+    extrapolated = vbe - slope * 300.15
+
+    found = relations.vbe_figures(committed_result("vbe"))[name]
+    assert found["vbe_27_v"] == pytest.approx(vbe, abs=1e-9)
+    assert found["slope_27_v_per_k"] == pytest.approx(slope, rel=0.01)
+    assert found["extrapolated_0k_v"] == pytest.approx(extrapolated, abs=1e-3)
+    assert found["gain"] == pytest.approx(-slope / VT_SLOPE, rel=0.01)
+    assert found["mean_slope_v_per_k"] == pytest.approx((rows[125][column] - rows[-40][column]) / 165, rel=0.01)
+
+
+def test_vbe_figures_of_the_committed_run():
+    # the figures as doc/relations.rst quotes them
+    found = relations.vbe_figures(committed_result("vbe"))
+    assert found["probe_fixed"]["slope_27_v_per_k"] == pytest.approx(-1.407e-3, abs=0.001e-3)
+    assert found["probe_fixed"]["extrapolated_0k_v"] == pytest.approx(1.088, abs=0.001)
+    assert found["plan_fixed"]["extrapolated_0k_v"] == pytest.approx(1.090, abs=0.001)
+    assert found["probe_ptat"]["gain"] == pytest.approx(15.31, abs=0.01)
+    assert found["plan_ptat"]["gain"] == pytest.approx(16.99, abs=0.01)
+
+
+def test_vbe_figures_refuse_a_short_sweep(tmp_path):
+    text = "\n".join((CASES / "vbe.txt").read_text().splitlines()[:-1]) + "\n"
+    with pytest.raises(relations.RelationsError, match="expected 166"):
+        relations.vbe_figures(copied_result(tmp_path, "vbe", text))
+
+
+def test_vbe_figures_refuse_a_missing_column(tmp_path):
+    text = "".join(" ".join(line.split()[:-1]) + "\n" for line in (CASES / "vbe.txt").read_text().splitlines())
+    with pytest.raises(spice.SpiceError, match="4 columns, expected 5"):
+        relations.vbe_figures(copied_result(tmp_path, "vbe", text))
+
+
+def core_entry(vref, ratio=6.5):
+    point = {"run": "core", "ratio": ratio, "tc_ppm": 8.0, "vref_27_v": vref, "current_27_a": 5e-6,
+             "r1_ohm": 11e3, "offset_v": 5e-7}
+    return relations.Minimum(ratio, 8.0, ratio - 1e-4, ratio + 1e-4, [(ratio, 8.0)]), [point]
+
+
+def test_core_table_gain_is_the_ratio_times_ln_8():
+    minima, points = {}, {}
+    for count, ratio in ((1, 6.084), (24, 7.123)):
+        minima[count], points[count] = core_entry(1.04, ratio)
+    core = relations.core_table(minima, points)
+    for count, ratio in ((1, 6.084), (24, 7.123)):
+        assert core[str(count)]["gain"] == pytest.approx(ratio * 2.0794415, rel=1e-6)
+        assert core[str(count)]["units"] == [count, 8 * count, count]
+        assert core[str(count)]["unit_current_a"] == pytest.approx(5e-6 / count)
+    rows = relations.core_rows(core)
+    assert [row[4] for row in rows] == ["12.65", "14.81"]
+
+
+def stretch_core(*vrefs):
+    return {str(count): {"optimum": {"vref_27_v": vref}} for count, vref in zip((1, 4, 16, 24), vrefs)}
+
+
+@pytest.mark.parametrize("vrefs", [(1.04, 1.1499), (1.1499, 1.04)])
+def test_stretch_picks_the_highest_output(vrefs):
+    found = relations.stretch_record(stretch_core(*vrefs))
+    assert found["highest_vref_v"] == 1.1499
+    assert found["shortfall_v"] == pytest.approx(1e-4)
+    assert not found["reached"]
+
+
+@pytest.mark.parametrize("vref, reached", [(1.1499, False), (1.15, True), (1.2, True), (1.25, True), (1.2501, False)])
+def test_stretch_window_ends_are_inside(vref, reached):
+    for vrefs in ((1.04, vref), (vref, 1.04)):
+        found = relations.stretch_record(stretch_core(*vrefs))
+        assert found["reached"] is reached
+        assert found["window_v"] == [1.15, 1.25]
+        assert found["highest_vref_v"] == vref
+
+
+@pytest.mark.parametrize("vrefs", [(1.2, 1.2501), (1.2501, 1.2)])
+def test_stretch_is_reached_by_any_output_inside(vrefs):
+    found = relations.stretch_record(stretch_core(*vrefs))
+    assert found["reached"]
+    assert found["highest_vref_v"] == 1.2501
+
+
+def test_stretch_needs_a_core_entry():
+    with pytest.raises(relations.RelationsError, match="no core entry"):
+        relations.stretch_record({})
+
+
+@pytest.mark.parametrize("current, passes", [(2.4e-6, False), (2.5e-6, True), (7.5e-6, True), (7.6e-6, False)])
+def test_core_point_branch_current_window(tmp_path, current, passes):
+    figures = {"vref": 1.04, "current": current, "ratio": 7.5, "r1": 11e3, "offset": 5e-7}
+    result = core_result(tmp_path, figures=figures, rows=good_rows())
+    if passes:
+        assert relations.core_point(result, 7.5)["current_27_a"] == current
+    else:
+        with pytest.raises(relations.RelationsError, match="not the cell's"):
+            relations.core_point(result, 7.5)
+
+
+@pytest.mark.parametrize("error, passes", [(-2e-4, False), (-0.9e-4, True), (0.9e-4, True), (2e-4, False)])
+def test_core_point_ratio_limit(tmp_path, error, passes):
+    figures = {"vref": 1.04, "current": 5e-6, "ratio": 7.5 * (1 + error), "r1": 11e3, "offset": 5e-7}
+    result = core_result(tmp_path, figures=figures, rows=good_rows())
+    if passes:
+        assert relations.core_point(result, 7.5)["ratio"] == 7.5
+    else:
+        with pytest.raises(relations.RelationsError, match="R2/R1 measures"):
+            relations.core_point(result, 7.5)
+
+
+def pair_result(tmp_path, probe, plan=0.0545):
+    folder = tmp_path / "pair"
+    folder.mkdir(parents=True)
+    temperatures = relations.temperatures(relations.FINE_STEP)
+    (folder / "pair.txt").write_text("".join(f"{t} {0.05 + 1.8e-4 * t} {0.05 + 1.8e-4 * t}\n" for t in temperatures))
+    return spice.Result("pair", folder, {"delta_vbe_probe": probe, "delta_vbe_plan": plan}, "")
+
+
+@pytest.mark.parametrize("value, passes", [(-1e-4, False), (1e-4, True), (0.1999, True), (0.2001, False)])
+def test_pair_figures_window(tmp_path, value, passes):
+    for order, (probe, plan) in enumerate(((value, 0.0545), (0.0545, value))):
+        result = pair_result(tmp_path / str(order), probe, plan)
+        if passes:
+            found = relations.pair_figures(result)
+            assert found["probe"]["delta_vbe_300_v"] == probe
+            assert found["plan"]["delta_vbe_300_v"] == plan
+        else:
+            with pytest.raises(relations.RelationsError, match="no pair at work"):
+                relations.pair_figures(result)
+
+
+def test_pair_figures_need_both_printed_values(tmp_path):
+    result = pair_result(tmp_path, 0.0545)
+    del result.figures["delta_vbe_plan"]
+    with pytest.raises(relations.RelationsError, match="no value printed for delta_vbe_plan"):
+        relations.pair_figures(result)
+
+
+@pytest.mark.parametrize("vref, opening", [
+    (1.1499, "does not reach the stretch window of 1.15 V to 1.25 V. At the optimum ratio its output stays at least 0 mV below"),
+    (1.0437, "does not reach the stretch window of 1.15 V to 1.25 V. At the optimum ratio its output stays at least 106 mV below"),
+    (1.15, "reaches the stretch window of 1.15 V to 1.25 V. Its highest output at the optimum ratio is 1.1500 V."),
+    (1.2501, "does not reach the stretch window of 1.15 V to 1.25 V. Its highest output at the optimum ratio is 1.2501 V."),
+])
+def test_stretch_paragraph_follows_the_verdict(vref, opening):
+    paragraph = relations.stretch_paragraph(relations.stretch_record(stretch_core(1.04, vref)), 1.056)
+    assert paragraph.startswith(f"The plain three-branch cell {opening}")
+    assert ("SiGe base" in paragraph) is (vref < 1.15)

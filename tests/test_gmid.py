@@ -296,3 +296,60 @@ echo "density = $&density"
     assert result.figures["gm"] == pytest.approx(gm_id * current, rel=0.05)
     noise = (point.thermal_per_um + point.flicker_per_um) * width
     assert result.figures["density"] ** 2 == pytest.approx(noise, rel=0.05)
+
+
+def test_table_point_matches_a_second_simulation(table, tmp_path):
+    # the point at L = 2 um, VDS = 0.8 V and VGS = 0.56 V has gm/ID near 23 and about even
+    # flicker and thermal noise, so a flicker column off by a factor of two or swapped with the
+    # thermal one moves the share by more than 0.1
+    length, vds = 2.0, 0.8
+    curve = table.curves[0, table.axes["lengths_um"].index(length), table.axes["vds"].index(vds)]
+    row = dict(zip(gmid.COLUMNS, curve[np.argmin(np.abs(curve[:, column("vgs")] - 0.56))]))
+    width = table.width
+    current = row["id_per_um"] * width
+    gds = row["gm_id"] * current / row["gm_gds"]
+    share = row["flicker_per_um"] / (row["flicker_per_um"] + row["thermal_per_um"])
+    assert row["vgs"] == pytest.approx(0.56)
+    assert 0.4 < share < 0.8
+
+    # one device of the table's width, gds by finite difference, vth at an operating point and
+    # the flicker share from the device's own .noise sources at 10 kHz. The threshold is the
+    # model's own, because an extrapolated one differs from it by more than the 5 mV allowed.
+    step = 0.01
+    device = f"n.xm.n{kit.NMOS}"
+    models = "\n".join(kit.Corner("tt").model_lines())
+    deck = f"""one device at a table point
+.temp 27
+{models}
+vd d 0 {vds}
+vs s 0 0
+vg g 0 dc {row["vgs"]:.6g} ac 1
+xm d g s 0 {kit.NMOS} w={width:g}u l={length:g}u ng=1
+h1 out 0 vs 1
+.control
+op
+let id = i(vs)
+let vth = @{device}[vth]
+echo "id = $&id"
+echo "vth = $&vth"
+dc vd {vds - step:.6g} {vds + step:.6g} {step:.6g}
+let gds = (i(vs)[2] - i(vs)[0]) / {2 * step:.6g}
+echo "gds = $&gds"
+noise v(out) vg lin 1 10k 10k 1
+setplot noise1
+print all
+.endc
+.end
+"""
+    result = spice.Simulator(tmp_path / "runs", jobs=1, runs=1).run("point", deck, expect=["id", "vth", "gds"])
+    figures = result.figures
+    assert figures["id"] == pytest.approx(current, rel=0.01)
+    assert figures["gds"] == pytest.approx(gds, rel=0.05)
+    assert abs(figures["vth"] - row["vth"]) < 0.005
+
+    # PSP prints two flicker sources, one of them zero
+    total = result.values[f"onoise_{device}"]
+    flicker = result.values[f"onoise_{device}_flicker"]
+    assert len(total) == 1 and len(flicker) == 2
+    measured = sum(value**2 for value in flicker) / total[0] ** 2
+    assert abs(measured - share) < 0.05

@@ -7,11 +7,19 @@ from desgap.layout import devices, npn_array
 from desgap.layout.nets import Nets
 
 
-def drawn(units):
-    """Each drawn unit's centre and the net on its collector bar, read back from the layout."""
+def drawn(units, gds=None):
+    """Each drawn unit's centre and the net on its collector bar, read back from the layout.
+
+    With a path the cell is first written to GDS there and read back from that file.
+    """
     layout = devices.new_layout()
     npn_plan = npn_array.plan(units)
     cell, ring, _ = npn_array.draw(layout, npn_plan)
+    if gds is not None:
+        layout.write(str(gds))
+        layout = db.Layout()
+        layout.read(str(gds))
+        cell = layout.cell("bg_npn")
     positions = [
         (round(inst.dcplx_trans.disp.x, 3), round(inst.dcplx_trans.disp.y, 3))
         for inst in cell.each_inst()
@@ -76,13 +84,57 @@ def test_active_units_are_diode_connected(block):
             assert nets.name_at(x, y, metal=2) == "VSS"
 
 
-def test_single_unit_builds_with_reported_offset():
-    npn_plan, units_on, _ = drawn(1)
-    assert {name: len(units_on[name]) for name in ("Q1", "Q2", "Q3")} == {"Q1": 1, "Q2": 8, "Q3": 1}
+def single_unit_hand_calculation():
+    """Grid, centre and centroid offsets in um of the n = 1 plan, from the placement rule.
+
+    Ten units fill 2 rows of 5 with no slack, the shape nearest a square (1 x 10 and 5 x 2 are
+    further off). Q1 and Q3 take the mirrored pair whose cells lie closest together, the middle
+    column, Q1 in row 0 and Q3 in row 1. Q2 takes the other eight cells.
+    """
+    grid = [["Q2", "Q2", "Q1", "Q2", "Q2"], ["Q2", "Q2", "Q3", "Q2", "Q2"]]
+    centre = ((5 - 1) * npn_array.PITCH_X / 2, (2 - 1) * npn_array.PITCH_Y / 2)
+    offsets = {}
+    for name in ("Q1", "Q2", "Q3"):
+        points = [
+            (c * npn_array.PITCH_X, r * npn_array.PITCH_Y)
+            for r, row in enumerate(grid)
+            for c, held in enumerate(row)
+            if held == name
+        ]
+        x, y = centroid(points)
+        offsets[name] = (x - centre[0], y - centre[1])
+    return grid, centre, offsets
+
+
+def test_single_unit_offsets_match_hand_calculation():
+    grid, _, expected = single_unit_hand_calculation()
+    # Q1 and Q3 each sit half a row pitch off the centre, 3.555 um, and Q2 on it
+    assert expected == {
+        "Q1": pytest.approx((0.0, -3.555)),
+        "Q2": pytest.approx((0.0, 0.0)),
+        "Q3": pytest.approx((0.0, 3.555)),
+    }
+    npn_plan = npn_array.plan(1)
+    assert npn_plan.grid == grid
     offsets = npn_plan.centroid_offsets()
-    assert offsets["Q2"] < 1e-9
-    assert 0 < offsets["Q1"] <= max(npn_array.PITCH_X, npn_array.PITCH_Y)
-    assert offsets["Q1"] == pytest.approx(offsets["Q3"])
+    for name, (dx, dy) in expected.items():
+        assert abs(offsets[name] - math.hypot(dx, dy)) < 1e-3, name
+
+
+def test_single_unit_offsets_in_gds(tmp_path):
+    _, centre, expected = single_unit_hand_calculation()
+    npn_plan, units_on, _ = drawn(1, tmp_path / "bg_npn.gds")
+    assert {name: len(units_on[name]) for name in ("Q1", "Q2", "Q3")} == {"Q1": 1, "Q2": 8, "Q3": 1}
+    assert len(units_on["VSS"]) == (2 + 2) * (5 + 2) - 10
+
+    # the ring of dummies is symmetric, so the centre of all drawn units is the array centre
+    everywhere = [p for points in units_on.values() for p in points]
+    middle = centroid(everywhere)
+    assert math.dist(middle, centre) < 1e-3
+    for name, (dx, dy) in expected.items():
+        x, y = centroid(units_on[name])
+        assert abs(x - middle[0] - dx) < 1e-3, name
+        assert abs(y - middle[1] - dy) < 1e-3, name
 
 
 @pytest.mark.parametrize("units", [2, 3, 5, 16])

@@ -137,11 +137,55 @@ def test_strings_are_wired_as_planned(block):
 def test_both_odd_counts_report_offsets():
     plan = resistor_array.plan(2000, 3.0, max_units=4)
     assert (plan.r1.count, plan.r2.count) == (1, 3)
+
+    # hand calculation of the plan's one row of four active units between the end dummies. Both
+    # counts are odd, so the middle pair (columns 2 and 3) holds one R1 and one R2, and the outer
+    # pair is R2. R1 then sits half a pitch left of the centre and R2 a sixth of a pitch right.
+    row = [resistor_array.DUMMY, "R2", "R1", "R2", "R2", resistor_array.DUMMY]
+    assert (plan.rows, plan.columns) == (1, 6)
+    assert [place.resistor for place in plan.places] == row
+    pitch = plan.unit.width + 2 * resistor_array.PSD_OVERHANG
+    centre = (len(row) - 1) / 2
+    expected = {}
+    for name in resistor_array.RESISTORS:
+        columns = [c for c, held in enumerate(row) if held == name]
+        expected[name] = (sum(columns) / len(columns) - centre) * pitch
+    assert expected["R1"] == pytest.approx(-0.5 * pitch)
+    assert expected["R2"] == pytest.approx(pitch / 6)
+
     offsets = plan.centroid_offsets()
-    assert offsets["R1"] != (0, 0)
-    assert offsets["R2"] != (0, 0)
+    for name in resistor_array.RESISTORS:
+        column, row_offset = offsets[name]
+        assert abs(column * pitch - expected[name]) < 1e-3, name
+        assert row_offset == 0, name
+
+    # the drawn cell puts each resistor at the same offset from the centre of all its units
     units = drawn(plan)
     assert sum(pair != ("VSS", "VSS") for pair in units.values()) == 4
+    middle = centroid(units)
+    for name, group in members(units).items():
+        x, y = centroid(group)
+        assert abs(x - middle[0] - expected[name]) < 1e-3, name
+        assert abs(y - middle[1]) < 1e-3, name
+
+
+@pytest.mark.parametrize(
+    "length, expected",
+    [(20.0, 20.0), (20.01, None), (2.0, 2.0), (1.99, None), (20.004, 20.0), (20.006, None), (1.996, 2.0), (1.994, None)],
+)
+def test_unit_length_range_edges(length, expected):
+    # one unit for R1 and one for R2 leaves no split to move the unit length elsewhere, and
+    # the range holds the length as drawn on its 0.01 um steps
+    low, high = resistor_array.LENGTH_RANGE
+    assert (low, high) == (2.0, 20.0)
+    r1 = resistor_array.unit_resistance(length)
+    if expected is None:
+        with pytest.raises(ValueError, match=f"between {low} and {high} um long"):
+            resistor_array.plan(r1, 1.0, max_units=2)
+    else:
+        plan = resistor_array.plan(r1, 1.0, max_units=2)
+        assert plan.unit.length == expected
+        assert (plan.r1.count, plan.r2.count) == (1, 1)
 
 
 @pytest.mark.parametrize(

@@ -114,14 +114,20 @@ def _number(value, name):
     return float(value)
 
 
+def drawn_length(length):
+    """The unit length in um on the drawing's steps of LENGTH_STEP."""
+    return round(round(length / LENGTH_STEP) * LENGTH_STEP, 6)
+
+
 def _candidates(r1, ratio, max_units, width, length_range):
     """Every split of R1 and R2 into strings within the unit bound whose unit length is drawable.
 
-    Yields (series1, parallel1, series2, parallel2, drawn ratio, unit length).
+    Yields (series1, parallel1, series2, parallel2, drawn ratio, drawn unit length).
     """
     for series1 in range(1, max_units):
         for parallel1 in range(1, (max_units - 1) // series1 + 1):
-            length = unit_length(r1 * parallel1 / series1, width)
+            # the range holds the length as drawn, so 20.004 um passes as 20.00 um and 20.006 um fails
+            length = drawn_length(unit_length(r1 * parallel1 / series1, width))
             if not length_range[0] <= length <= length_range[1]:
                 continue
             spare = max_units - series1 * parallel1
@@ -183,9 +189,8 @@ def plan(r1, ratio, tolerance=0.02, max_units=160, width=WIDTH, length_range=LEN
         )
 
     series1, parallel1, series2, parallel2, drawn, length = chosen[1]
-    length = round(length / LENGTH_STEP) * LENGTH_STEP
     resistance = unit_resistance(length, width)
-    unit = Unit(width, round(length, 3), resistance)
+    unit = Unit(width, length, resistance)
     first = Resistor("R1", series1, parallel1, resistance * series1 / parallel1)
     second = Resistor("R2", series2, parallel2, resistance * series2 / parallel2)
     rows, columns, grid = _arrange(first.count, second.count, width, length)

@@ -49,22 +49,6 @@ class Row:
             combinations = [dict(c, **{key: v}) for c in combinations for v in values]
         return combinations
 
-    def margin(self, value):
-        """Distance inside the limit, in the row's unit; negative where the row is missed."""
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise SpecError(f"{self.name}: {value!r} is not a measured value")
-        margins = []
-        if self.minimum is not None:
-            margins.append(value - self.minimum)
-        if self.maximum is not None:
-            margins.append(self.maximum - value)
-        if not margins:
-            raise SpecError(f"{self.name} has no limit to hold a value against")
-        return min(margins)
-
-    def holds(self, value):
-        return self.margin(value) >= 0
-
 
 @dataclass(frozen=True)
 class Specification:

@@ -1,5 +1,3 @@
-import math
-
 import pytest
 
 from desgap import spec
@@ -16,23 +14,6 @@ def test_locked_table():
     assert {row.name for row in LOCKED.binding()} == {
         "tc", "tc_mismatch", "psrr", "noise", "phase_margin", "settling", "supply_current"
     }
-
-
-@pytest.mark.parametrize("value, holds", [(40.0, True), (40.01, False), (-1.0, True)])
-def test_maximum(value, holds):
-    assert LOCKED.rows["tc"].holds(value) is holds
-
-
-@pytest.mark.parametrize("value, holds", [(50.0, True), (49.99, False)])
-def test_minimum(value, holds):
-    assert LOCKED.rows["psrr"].holds(value) is holds
-
-
-def test_margin_refuses_garbage():
-    with pytest.raises(spec.SpecError):
-        LOCKED.rows["tc"].margin(math.nan)
-    with pytest.raises(spec.SpecError):
-        LOCKED.rows["tc"].margin("12")
 
 
 def limits(tmp_path, rows):

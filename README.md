@@ -4,7 +4,7 @@ desgap sizes and lays out low-noise bandgap references on IHP SG13G2. The first 
 
 ## Set-up
 
-The tools come from the machine: Python 3.11 with the klayout and numpy packages, ngspice, Magic, Netgen and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. The project also needs `signoff`, the sign-off command, which runs the kit's DRC and LVS, extracts parasitics and holds every testbench figure against the table. Install the package with `python3 -m pip install -e '.[test]'`.
+The tools come from the machine: Python 3.11 with the klayout and numpy packages, ngspice, Magic, Netgen and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. The project also needs `signoff`, the sign-off command, which runs the kit's DRC and LVS, extracts parasitics and holds every testbench figure against the table. Every make target installs the package and its test tools with pip first, and again whenever pyproject.toml changes.
 
     make          # the main job: relations, gm/ID tables, sizing, then every netlist and layout
     make test     # unit tests, the own rule checks, then `signoff run signoff/bandgap.toml`, then signoff/pending
@@ -18,13 +18,19 @@ Only a last signoff line of SIGNOFF PASS means signed off. SIGNOFF OPEN means th
 | `desgap relations` | kit models | build/relations.json, doc/relations.rst |
 | `desgap tables` | kit models | build/gmid/, gm/ID tables of sg13_hv_nmos and sg13_hv_pmos |
 | `desgap size` | signoff/bandgap.limits.toml, build/gmid/, build/relations.json | designs/bandgap.json, build/bandgap/sizing.json |
-| `desgap netlist --out DIR` | designs/bandgap.json | DIR/bandgap.spice, DIR/bg_npn.spice, DIR/bg_res.spice |
+| `desgap netlist --out DIR` | designs/bandgap.json | DIR/bandgap.spice, DIR/bg_npn.spice, DIR/bg_res.spice, and DIR/bandgap.nodeset, the block's operating point at tt and 27 C |
 | `desgap noise` | the block netlist | build/bandgap/noise.json, the contributor ranking at 10 kHz and 125 C |
 | `desgap layout --out DIR` | designs/bandgap.json | DIR/bg_npn.gds, DIR/bg_res.gds |
 | `desgap rules` | build/gds | build/rules, the own guard ring check of every array cell |
 | `desgap datasheet` | designs/bandgap.json and the reports above, signoff's spec values | doc/bandgap.rst |
 
-`make` writes the netlists to build/netlist and copies them to netlist/, the schematics that signoff checks. signoff fails when the committed copies differ from a fresh build, so commit netlist/ and designs/bandgap.json together.
+`make` writes the netlists to build/netlist and copies them to netlist/, the schematics that signoff checks. signoff fails when the committed copies differ from a fresh build, so commit netlist/ and designs/bandgap.json together. The dc, ac and noise benches include netlist/bandgap.nodeset, so that each operating point starts near the block's own. `desgap size` solves the operating point of each candidate netlist and gives the benches that nodeset in place of the committed one.
+
+## Simulation
+
+Every ngspice run of the project, its own and signoff's benches alike, takes its options from [spice] in signoff/bandgap.toml. They bound each solve by iteration counts (itl1, itl2, itl4, gminsteps and srcsteps), so that a solve that does not converge ends as a failed run, and they switch off ngspice's transient operating point, which otherwise returns a wrong point without an error when gmin stepping fails. Gmin stepping stays dynamic, and the number of its steps has no bound, because the fixed ladder misses the block's operating point at -40 C. desgap writes these settings into a start-up file of its own in each run root and never reads one from HOME.
+
+A run fails, naming its run folder and the first bad line of its log, when ngspice reports an error, a singular matrix that gmin stepping does not clear, failed gmin or source stepping, a transient operating point, a failed measurement or a value that is not a finite number. Dynamic gmin stepping that completes is a normal part of a solve, and it clears the singular first iteration that some points of the resistor strings show. The thermal limiter's NaN note is not an error, because ngspice prints it once a process and then converges to the same figures.
 
 ## Cells
 

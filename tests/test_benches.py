@@ -2,41 +2,97 @@ import pytest
 
 from desgap import benches, kit, spice, tc
 
-# a stand-in reference: Vbe of one unit plus a drop on a resistor, and a node pg for the benches' nodeset
-STAND_IN = """.subckt bandgap VDD VSS VREF
+# Stand-in references whose extremes fall in opposite sweeps. The falling one is a Vbe with a supply
+# current that rises with temperature, the rising one a current into a resistor of positive tc1 with a
+# supply current that falls with temperature. Each leaks 1 uA at 27 C through Rleak.
+FALLING = """.subckt bandgap VDD VSS VREF
 I1 VDD top 2u
 R1 top VREF 250k
-Rpg top pg 1k
 XQ1 VREF VREF VSS VSS npn13G2 Nx=1
+Rleak VDD VSS 3.3meg tc1=-2e-3
 .ends bandgap"""
+RISING = """.subckt bandgap VDD VSS VREF
+I1 VDD VREF 2u
+Rout VREF VSS 500k tc1=1e-3
+Rleak VDD VSS 3.3meg tc1=2e-3
+.ends bandgap"""
+SWEEPS = {"dc temp 25 125 5\n": "hot.txt", "dc temp 25 -40 -5\n": "cold.txt"}
 
 
-@pytest.fixture(scope="module")
-def dc_run(tmp_path_factory):
-    corner = kit.corners()["tt"]
-    deck = benches.deck("dc", STAND_IN, corner)
-    deck = deck.replace("dc temp -40 125 5\n", "dc temp -40 125 5\nwrdata curve.txt v(vref)\n")
-    simulator = spice.Simulator(tmp_path_factory.mktemp("dc"), jobs=1, runs=1)
+def leak(vdd, tc1, temp):
+    return vdd / (3.3e6 * (1 + tc1 * (temp - 27)))
+
+
+def run(folder, stand_in):
+    deck = benches.deck("dc", stand_in, kit.corners()["tt"])
+    for sweep, file in SWEEPS.items():
+        assert deck.count(sweep) == 1
+        deck = deck.replace(sweep, f"{sweep}wrdata {file} v(vref)\n")
+    simulator = spice.Simulator(folder, jobs=1, runs=1)
     return simulator.run("dc", deck, expect=["tc_ppm", "idd_ua", "vref", "vref_nom"])
 
 
+@pytest.fixture(scope="module", params=["falling", "rising"])
+def dc_run(request, tmp_path_factory):
+    stand_in = {"falling": FALLING, "rising": RISING}[request.param]
+    return request.param, run(tmp_path_factory.mktemp(request.param), stand_in)
+
+
+def curve(result):
+    hot = result.table("hot.txt", 2)
+    cold = result.table("cold.txt", 2)
+    assert hot[0][0] == pytest.approx(25) and cold[0][0] == pytest.approx(25)
+    assert hot[0][1] == pytest.approx(cold[0][1], abs=1e-6)
+    return sorted(cold[1:] + hot)
+
+
+def test_dc_bench_sweeps_the_grid_from_25_c(dc_run):
+    _, result = dc_run
+    temperatures = [round(t) for t, _ in curve(result)]
+    assert temperatures == list(range(-40, 126, 5))
+
+
 def test_dc_bench_tc_matches_the_routine(dc_run):
-    rows = dc_run.table("curve.txt", 2)
-    assert len(rows) == 34
+    _, result = dc_run
+    rows = curve(result)
     expected = tc.box_curve([r[0] for r in rows], [r[1] for r in rows])
-    assert dc_run.figures["tc_ppm"] == pytest.approx(expected, rel=1e-4)
+    assert result.figures["tc_ppm"] == pytest.approx(expected, rel=1e-4)
 
 
 def test_dc_bench_prints_vref_at_three_temperatures(dc_run):
-    rows = dc_run.table("curve.txt", 2)
-    by_temp = {round(r[0]): r[1] for r in rows}
-    cold, room, hot = dc_run.values["vref"]
+    _, result = dc_run
+    by_temp = {round(t): v for t, v in curve(result)}
+    cold, room, hot = result.values["vref"]
     assert cold == pytest.approx(by_temp[-40], abs=1e-6)
     assert hot == pytest.approx(by_temp[125], abs=1e-6)
     assert by_temp[25] > room > by_temp[30] or by_temp[25] < room < by_temp[30]
-    assert dc_run.figures["vref_nom"] == room
+    assert result.figures["vref_nom"] == room
 
 
-def test_dc_bench_supply_current(dc_run):
-    # 2 uA from the stand-in's source and nothing else
-    assert dc_run.figures["idd_ua"] == pytest.approx(2.0, rel=1e-3)
+def test_dc_bench_extremes_in_either_sweep(dc_run):
+    kind, result = dc_run
+    by_temp = {round(t): v for t, v in curve(result)}
+    if kind == "falling":
+        assert by_temp[-40] > by_temp[25] > by_temp[125]
+    else:
+        assert by_temp[-40] < by_temp[25] < by_temp[125]
+    span = abs(by_temp[125] - by_temp[-40])
+    vmid = by_temp[40] + (by_temp[45] - by_temp[40]) / 2
+    assert result.figures["tc_ppm"] == pytest.approx(span / vmid / 165 * 1e6, rel=1e-3)
+
+
+def test_dc_bench_supply_current_in_either_sweep(dc_run):
+    kind, result = dc_run
+    vdd = kit.corners()["tt"].vdd
+    # the leak rises with temperature in the falling stand-in and falls in the rising one
+    temp, tc1 = (125, -2e-3) if kind == "falling" else (-40, 2e-3)
+    assert result.figures["idd_ua"] == pytest.approx((2e-6 + leak(vdd, tc1, temp)) * 1e6, rel=1e-3)
+
+
+def test_rising_output_by_hand(tmp_path):
+    result = run(tmp_path, RISING)
+    # 2 uA into 500 kOhm is 1 V at 27 C, rising by 1e-3 a kelvin
+    span = 1e-3 * 165
+    vmid = 1 + 1e-3 * (42.5 - 27)
+    assert result.figures["tc_ppm"] == pytest.approx(span / vmid / 165 * 1e6, rel=1e-3)
+    assert result.values["vref"] == pytest.approx([1 - 67e-3, 1.0, 1 + 98e-3], rel=1e-4)

@@ -71,18 +71,26 @@ def size(args):
         return 1
 
     # a failed run or a missed budget leaves the committed design as it was
+    path = Path(args.report)
     try:
         sizer = block.Sizer(spec.load(), args.tables, relations, jobs=args.jobs)
         values, report = sizer.run({"i0": 5e-6})
+    except block.BudgetsMissed as error:
+        write_report(error.report, path)
+        print(f"desgap size: {error}. {args.design} is left as it was, and {path} holds the candidates.", file=sys.stderr)
+        return 1
     except (core.SizingError, spice.SpiceError, noise.NoiseError, gmid.GmidError, kit.KitError, ValueError) as error:
         print(f"desgap size: {error}", file=sys.stderr)
         return 1
     block.write_design(values, args.design, "desgap size")
-    path = Path(args.report)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(report, indent=2, default=str) + "\n")
+    write_report(report, path)
     print(f"wrote {args.design} and {path}")
     return 0
+
+
+def write_report(report, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(report, indent=2, default=str) + "\n")
 
 
 def main(argv=None):

@@ -6,6 +6,7 @@ import statistics
 from pathlib import Path
 
 from desgap import design, spec
+from desgap.sizing.rules import STOPPED
 
 VALUES = Path("build/signoff/bandgap/spec/values.csv")
 SIZING = Path("build/bandgap/sizing.json")
@@ -251,7 +252,7 @@ Sizes
 
 The sizes below are written by ``desgap size``, which sized the amplifier by gm/ID look-up in the kit's
 tables, iterated on the noise ranking at the worst corner, searched R2/R1 for the least worst TC over
-the eight corners of the specification, and chose n from 40 mismatch samples.
+the eight corners of the specification, and chose n from 40 mismatch samples. {choice}
 
 {core}
 
@@ -294,28 +295,70 @@ Open items
 Sizing history
 --------------
 
+Each candidate of the last ``desgap size`` run, with the worst of its own mismatch samples at tt,
+tslow_pfast and tfast_pslow.
+
+{candidates}
+
+The noise steps of each candidate, on the worst case of the noise ranking.
+
 {history}
 """
 
 
-def open_items(candidates, chosen):
-    crossing = {c: chosen["mismatch"][c]["worst"] for c in ("tslow_pfast", "tfast_pslow")}
+def open_items(candidates, chosen, limit):
+    worst = {c: chosen["mismatch"][c]["worst"] for c in ("tt", "tslow_pfast", "tfast_pslow")}
     tried = ", ".join(str(c["units"]) for c in candidates)
     slow = ", ".join(f"{c['mismatch']['tslow_pfast']['worst']:.1f}" for c in candidates)
+    over = [c for c in ("tslow_pfast", "tfast_pslow") if worst[c] > limit]
+    verdict = (f"The samples at {' and '.join(over)} exceed the row's {limit:g} ppm/C, so the case stays open."
+               if over else f"Both stay within the row's {limit:g} ppm/C.")
     return (
-        "The specification holds the mismatch samples at tt only, where the worst of 40 is "
-        f"{chosen['mismatch']['tt']['worst']:.1f} ppm/C. ``desgap size`` also runs them at the two crossing corners, "
-        f"where the worst reach {crossing['tslow_pfast']:.1f} ppm/C at tslow_pfast and {crossing['tfast_pslow']:.1f} "
-        "ppm/C at tfast_pslow, above the row's 40 ppm/C. The optimum R2/R1 moves with the npn13G2 corner, because its "
-        "saturation current shifts Vbe and with it the slope that the PTAT term must cancel, so a single drawn ratio "
-        f"sits between two optima and leaves {chosen['worst_tc']:.1f} ppm/C before any mismatch. The worst sample at "
-        f"tslow_pfast hardly moves with the unit count ({slow} ppm/C for n = {tried}), so more units do not close "
-        "the case, and it stays open.\n\n"
+        "The specification holds the mismatch samples at tt only. ``desgap size`` draws 40 samples of its own, apart "
+        "from the ones that signoff checks, at tt and at the two crossing corners. For the committed design the worst "
+        f"of them is {worst['tt']:.1f} ppm/C at tt, {worst['tslow_pfast']:.1f} ppm/C at tslow_pfast and "
+        f"{worst['tfast_pslow']:.1f} ppm/C at tfast_pslow. {verdict} The optimum R2/R1 moves with the npn13G2 "
+        "corner, because its saturation current shifts Vbe and with it the slope that the PTAT term must cancel, so a "
+        f"single drawn ratio sits between two optima and leaves {chosen['worst_tc']:.1f} ppm/C before any mismatch. "
+        f"The worst sample at tslow_pfast is {slow} ppm/C for n = {tried}.\n\n"
         "The output level of about 1.04 V is below the stretch window of 1.15 V to 1.25 V, as the relations study "
         "predicts for the plain three-branch cell (doc/relations.rst). The loop's phase margin and the start-up "
         "settling have no bench yet, and the 5 pF compensation capacitor is the plan's estimate for 60 degrees, not a "
         "measured choice. The supply rejection keeps only about 5 dB of margin. The input pair's bulk is on VDD, for "
         "headroom above the nMOS loads, and that is a path from the supply into the loop which no run has isolated yet."
+    )
+
+
+def sizing_candidate(sizing, values):
+    """The candidate of the last sizing run that is the committed design, and whether that run chose it."""
+    from desgap import netlist
+
+    digest = netlist.digest(values)
+    candidates = sizing.get("candidates")
+    if not isinstance(candidates, list) or "chosen_units" not in sizing:
+        raise DatasheetError("the sizing report has no candidates and no choice")
+    found = [c for c in candidates if c.get("netlist_digest") == digest]
+    if not found:
+        raise DatasheetError("no candidate of the last sizing run is the committed design; run `desgap size`")
+    chosen = sizing["chosen_units"]
+    if chosen is not None and chosen != found[-1]["units"]:
+        raise DatasheetError(f"the last sizing run chose n = {chosen}, not the committed design's n = {found[-1]['units']}")
+    return found[-1], chosen is not None
+
+
+def _rule(text):
+    # the bound of every contributor stays in the sizing report
+    return text.partition(":")[0] if text.startswith(STOPPED) else text
+
+
+def choice(chosen, taken):
+    if taken:
+        return ""
+    misses = "; ".join(chosen["misses"]) or "nothing"
+    return (
+        f"The last run found no unit count that meets every budget and wrote no design. The committed design "
+        f"is that run's candidate with n = {chosen['units']}, and the figures below are that candidate's. It misses "
+        f"{misses}. The sizing history lists every candidate."
     )
 
 
@@ -335,7 +378,7 @@ def write(out=OUT, values_path=VALUES, sizing_path=SIZING, noise_path=NOISE, sim
     from desgap.layout import resistor_array
 
     resistors = resistor_array.plan(values["r1_ohm"], values["ratio"])
-    chosen = next(c for c in sizing["candidates"] if c["units"] == sizing["chosen_units"])
+    chosen, taken = sizing_candidate(sizing, values)
     core = table(
         ["Quantity", "Value"],
         [
@@ -355,8 +398,14 @@ def write(out=OUT, values_path=VALUES, sizing_path=SIZING, noise_path=NOISE, sim
         ["VSS", "ground", "substrate and every guard ring"],
         ["VREF", "output", "reference voltage, capacitive load of 1 pF to 10 pF"],
     ])
+    candidates = table(["n", "Drawn R2/R1", "Worst TC (ppm/C)", "Worst mismatch sample (ppm/C)", "Budgets missed"], [
+        [c["units"], f"{c['drawn_ratio']:.4f}", f"{c['worst_tc']:.1f} at {c['tc_corner']}",
+         ", ".join(f"{c['mismatch'][k]['worst']:.1f}" for k in ("tt", "tslow_pfast", "tfast_pslow")),
+         "; ".join(c["misses"]) or "none"]
+        for c in sizing["candidates"]
+    ])
     history = table(["n", "Noise step", "I0 (uA)", "Noise (nV/rtHz)", "Supply (uA)", "Rule"], [
-        [c["units"], s["step"], f"{s['i0_ua']:.2f}", f"{s['noise_nv']:.1f}", f"{s['supply_ua']:.1f}", s["rule"]]
+        [c["units"], s["step"], f"{s['i0_ua']:.2f}", f"{s['noise_nv']:.1f}", f"{s['supply_ua']:.1f}", _rule(s["rule"])]
         for c in sizing["candidates"] for s in c["noise_steps"] if "noise_nv" in s
     ])
     text = PROSE.format(
@@ -365,8 +414,9 @@ def write(out=OUT, values_path=VALUES, sizing_path=SIZING, noise_path=NOISE, sim
         noise_case=f"{found_noise['corner']} at {found_noise['temp']:g} C with {found_noise['cload'] * 1e12:g} pF, "
                    f"{found_noise['total_nv']:.1f} nV/rtHz",
         ranking=noise_table(found_noise), netlist=" and ".join(netlists),
-        corners=corner_table(measured, specification), history=history,
-        open_items=open_items(sizing["candidates"], chosen),
+        corners=corner_table(measured, specification), history=history, candidates=candidates,
+        open_items=open_items(sizing["candidates"], chosen, specification.rows["tc_mismatch"].maximum),
+        choice=choice(chosen, taken),
     )
     Path(out).write_text(text)
     return out

@@ -1,3 +1,5 @@
+import hashlib
+
 from desgap.layout import npn_array, resistor_array
 
 MOS_MODELS = {"pmos": "sg13_hv_pmos", "nmos": "sg13_hv_nmos"}
@@ -83,6 +85,12 @@ def subcircuit(cell, devices):
         lines += device_lines(name, terminals, devices[name])
     lines.append(f".ends {cell}")
     return lines
+
+
+def digest(values):
+    """A digest of the block's netlist without its comment lines, the same for every command that writes it."""
+    text = "\n".join(line for line in block(values, "").splitlines() if not line.startswith("*"))
+    return hashlib.sha256(text.encode()).hexdigest()
 
 
 def block(values, command):

@@ -184,3 +184,52 @@ def test_statistic_row_shows_signoff_figure(tmp_path, order):
 def test_statistic_that_cannot_be_placed_fails(tmp_path, lines):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.corner_table(values_of(tmp_path, lines), SPEC)
+
+
+def sizing_report(values, chosen_units, *others):
+    from desgap import netlist
+
+    candidates = [{"units": units, "netlist_digest": f"{units:064x}", "misses": []} for units in others]
+    candidates.append({"units": values["units"], "netlist_digest": netlist.digest(values),
+                       "misses": ["tc_mismatch 33.90 ppm/C at tt (seed 100026)"]})
+    return {"candidates": candidates, "chosen_units": chosen_units}
+
+
+@pytest.mark.parametrize("others", [(), (24, 32)])
+def test_sizing_candidate_chosen(others):
+    values = datasheet.design.load()
+    candidate, taken = datasheet.sizing_candidate(sizing_report(values, values["units"], *others), values)
+    assert taken and candidate["units"] == values["units"]
+    assert datasheet.choice(candidate, taken) == ""
+
+
+def test_sizing_candidate_not_chosen():
+    values = datasheet.design.load()
+    candidate, taken = datasheet.sizing_candidate(sizing_report(values, None, 24, 32), values)
+    assert not taken and candidate["units"] == values["units"]
+    text = datasheet.choice(candidate, taken)
+    assert "wrote no design" in text and f"n = {values['units']}" in text and "33.90 ppm/C" in text
+
+
+def test_sizing_candidate_of_another_design_fails():
+    values = datasheet.design.load()
+    report = sizing_report(dict(values, ratio=values["ratio"] + 0.05), None)
+    with pytest.raises(datasheet.DatasheetError, match="committed design"):
+        datasheet.sizing_candidate(report, values)
+
+
+def test_sizing_run_that_chose_another_design_fails():
+    values = datasheet.design.load()
+    with pytest.raises(datasheet.DatasheetError, match="chose n = 64"):
+        datasheet.sizing_candidate(sizing_report(values, 64, 24, 64), values)
+
+
+@pytest.mark.parametrize("report", [{}, {"candidates": []}, {"candidates": "n = 48"}, {"chosen_units": 48}])
+def test_garbled_sizing_report_fails(report):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.sizing_candidate(report, datasheet.design.load())
+
+
+def test_history_shortens_only_a_stopped_rule():
+    assert datasheet._rule("no rule helps any further: MB: source gm/ID at its bound of 3") == "no rule helps any further"
+    assert datasheet._rule("MB leads with thermal noise: source gm/ID 3") == "MB leads with thermal noise: source gm/ID 3"

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from desgap import design, netlist
+from desgap import design, kit, netlist
 
 
 @pytest.fixture(scope="module")
@@ -40,3 +40,12 @@ def test_bad_devices_refused():
     del values["devices"]["MR"]
     with pytest.raises(ValueError, match="no size for MR"):
         netlist.block(values, "test")
+
+
+def test_digest_names_the_design_not_the_command():
+    values = design.load()
+    assert netlist.digest(values) == netlist.digest(dict(values))
+    other = dict(values, ratio=values["ratio"] + 0.05)
+    assert netlist.digest(other) != netlist.digest(values)
+    committed = (kit.ROOT / "netlist" / "bandgap.spice").read_text()
+    assert netlist.block(values, "`desgap size`").splitlines()[1:] == committed.splitlines()[1:]

@@ -211,6 +211,21 @@ def test_no_candidate_fails_the_size_step(tmp_path, monkeypatch, capsys):
     assert "n = 64" in message
     assert not (tmp_path / "bandgap.json").exists()
 
+    # the report of every candidate is still written, with no choice
+    report = json.loads((tmp_path / "sizing.json").read_text())
+    assert report["chosen_units"] is None
+    assert [c["units"] for c in report["candidates"]] == list(block.UNITS)
+    assert all(c["misses"] and c["netlist_digest"] for c in report["candidates"])
+    assert str(tmp_path / "sizing.json") in message
+
+
+def test_chosen_candidate_carries_its_netlist_digest(tmp_path, monkeypatch):
+    Runs(monkeypatch, mismatch={24: 31.0, 32: 25.0})
+    values, report = sizer(tmp_path).run({"i0": 5e-6})
+    first, second = report["candidates"]
+    assert report["chosen_units"] == second["units"] == 32
+    assert second["netlist_digest"] == netlist.digest(values) != first["netlist_digest"]
+
 
 def test_failed_deck_fails_the_size_step(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)

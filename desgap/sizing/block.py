@@ -62,6 +62,14 @@ def delta_vbe(simulator, units, i0, corner):
     return simulator.run(f"dvbe_{units}", deck, expect=["delta"]).figures["delta"]
 
 
+class BudgetsMissed(core.SizingError):
+    """No unit count met every budget. `report` holds every candidate with its misses."""
+
+    def __init__(self, message, report):
+        super().__init__(message)
+        self.report = report
+
+
 class Sizer:
     def __init__(self, specification, tables, relations, root="build/bandgap/size", jobs=None, log=print,
                  simulator=None):
@@ -202,7 +210,8 @@ class Sizer:
             mismatch = self.mismatch(values, units)
             candidate = {"units": units, "values": values, "noise_steps": steps, "ratio": ratio_n,
                          "drawn_ratio": drawn, "worst_tc": worst_tc, "tc_corner": per_corner["tc_corner"],
-                         "tc_per_corner": per_corner, "mismatch": mismatch}
+                         "tc_per_corner": per_corner, "mismatch": mismatch,
+                         "netlist_digest": netlist.digest(values)}
             candidate["misses"] = self.misses(candidate)
             candidates.append(candidate)
             self.report["candidates"] = [{k: v for k, v in c.items() if k != "values"} for c in candidates]
@@ -212,8 +221,9 @@ class Sizer:
             self.log("  " + "; ".join(candidate["misses"]))
             # the next count starts from this one's amplifier, which the unit count hardly moves
             targets, i0 = targets_n, i0_n
-        raise core.SizingError("no unit count meets every budget: " + "; ".join(
-            f"n = {c['units']} misses {', '.join(c['misses'])}" for c in candidates))
+        self.report["chosen_units"] = None
+        raise BudgetsMissed("no unit count meets every budget: " + "; ".join(
+            f"n = {c['units']} misses {', '.join(c['misses'])}" for c in candidates), self.report)
 
     def misses(self, candidate):
         """Each budget that the candidate misses, with its value, where it was found and the excess."""

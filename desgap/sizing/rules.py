@@ -9,6 +9,7 @@ LOAD_GM_ID_MIN = 5.0
 LENGTH_MAX = {"source": 20.0, "pair": 10.0, "load": 30.0}
 FLICKER_SHARE = 0.5
 CURRENT_STEP = 1.1
+STOPPED = "no rule helps any further"
 
 GROUPS = {
     "MP1": "pair",
@@ -87,4 +88,4 @@ def next_step(ranking, targets, i0, supply_limit, worst_factor):
             changed = targets.scaled(**{f"{group}_gm_id": lower})
             return Step(changed, i0, f"{device} leads with thermal noise: {group} gm/ID {lower:g}")
         bounds.append(f"{device}: {group} gm/ID at its bound of {floor:g}")
-    return Step(targets, i0, "no rule helps any further: " + "; ".join(bounds), stopped=True)
+    return Step(targets, i0, f"{STOPPED}: " + "; ".join(bounds), stopped=True)

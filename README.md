@@ -26,6 +26,8 @@ Only a last signoff line of SIGNOFF PASS means signed off. SIGNOFF OPEN means th
 
 `make` writes the netlists to build/netlist and copies them to netlist/, the schematics that signoff checks. signoff fails when the committed copies differ from a fresh build, so commit netlist/ and designs/bandgap.json together. The dc, ac and noise benches include netlist/bandgap.nodeset, so that each operating point starts near the block's own. `desgap size` solves the operating point of each candidate netlist and gives the benches that nodeset in place of the committed one.
 
+`desgap size` takes the first unit count whose candidate meets every budget, and writes it to designs/bandgap.json. When none does, it names each candidate's missed budgets, writes build/bandgap/sizing.json with no choice, leaves designs/bandgap.json as it was and exits non-zero, so `make` stops there. `desgap datasheet` then reports the committed design from the candidate of the same netlist.
+
 ## Simulation
 
 Every ngspice run of the project, its own and signoff's benches alike, takes its options from [spice] in signoff/bandgap.toml. They bound each solve by iteration counts (itl1, itl2, itl4, gminsteps and srcsteps), so that a solve that does not converge ends as a failed run, and they switch off ngspice's transient operating point, which otherwise returns a wrong point without an error when gmin stepping fails. Gmin stepping stays dynamic, and the number of its steps has no bound, because the fixed ladder misses the block's operating point at -40 C. desgap writes these settings into a start-up file of its own in each run root and never reads one from HOME.

@@ -67,4 +67,4 @@ Cases of the second review
    * - 1
      - The 40 mismatch samples run only at tt, while the optimum ratio moves from 5.90 to 6.25 between the crossing corners. A single ratio is then about 0.175 off at each crossing, about 33 ppm/C before mismatch, and with about 14 ppm/C of mismatch sigma at n = 24 roughly a third of samples at those corners would exceed 40 ppm/C while the tc and tc_mismatch rows both pass.
      - The sizing step runs its 40 fixed-seed samples at tt and at the two crossing corners, tslow_pfast and tfast_pslow, and chooses n and the ratio so that the worst sample at each of the three has margin.
-     - Still open. ``desgap size`` runs the samples at all three corners, and with n = 48 the worst at tt is 22.9 ppm/C but 56.8 ppm/C at tslow_pfast and 50.7 ppm/C at tfast_pslow, with 24 and 32 units no better there (build/bandgap/sizing.json). desgap:sizing and bandgap:spec:tc_mismatch in signoff/pending keep the case listed.
+     - Still open. ``desgap size`` draws its own 40 samples, from seed 100001 and so apart from signoff's, at all three corners. Its last run found no unit count that meets every budget. At tt the worst sample is 36.5, 38.0 and 33.9 ppm/C for n = 24, 32 and 48, over the sizing's budget of 30 ppm/C, and n = 64 meets that budget with 28.5 ppm/C but its noise reaches 275.4 nV/rtHz against a budget of 270 nV/rtHz. At the crossing corners the committed design, n = 48, reaches 61.6 ppm/C at tslow_pfast and 62.8 ppm/C at tfast_pslow, and n = 64 still reaches 52.5 and 56.5 ppm/C (build/bandgap/sizing.json). signoff's samples at tt give 22.9 ppm/C for the committed design. desgap:sizing and bandgap:spec:tc_mismatch in signoff/pending keep the case listed.

@@ -24,7 +24,7 @@ Findings of the first review
      - With Q1:Q2:Q3 = 1:8:1 units, 22 to 27 of 40 mismatch samples at tt exceed 40 ppm/C, because the kit draws a 10 % sigma of emitter area for each npn13G2 instance. 16:128:16 units pass with the worst sample at 37 ppm/C.
      - misses a binding row
      - Q1 and Q3 have n units and Q2 has 8n, with n chosen by the sizing step's own Monte Carlo. Every unit is its own instance with Nx = 1, and mm_ok is never set.
-     - ``desgap size`` chooses n from 40 fixed-seed samples of the dc bench at tt, tslow_pfast and tfast_pslow (build/bandgap/sizing.json). signoff holds the schematic to the row (item tc_mismatch/schematic), and tests/test_npn_array.py checks one instance a unit and the common centroid. The row after extraction is open (bandgap:spec:tc_mismatch).
+     - ``desgap size`` judges each n on 40 fixed-seed samples of its own of the dc bench at tt, tslow_pfast and tfast_pslow, and writes no design when no n meets every budget, as in its last run (second review, case 1). signoff holds the schematic to the row (item tc_mismatch/schematic), and tests/test_npn_array.py checks one instance a unit and the common centroid. The row after extraction is open (bandgap:spec:tc_mismatch).
    * - 3
      - Output noise at 10 kHz reaches 319 nV/rtHz at tt and 125 C and 335 nV/rtHz at ss_lv and 125 C, because the budget was closed at 27 C with the gain R2/R1 instead of (R2 + 1/gm_Q3)/R1, and the sizing never read the noise ranking.
      - misses a binding row
@@ -44,7 +44,7 @@ Findings of the first review
      - The plan's CI was about 128 core-minutes, 68 to 72 minutes on 2 cores, over the 60-minute limit.
      - blocks CI
      - A budget of 100 core-minutes, 80 us start-up runs, and tables and sizing search kept out of CI. Each issue that adds a bench times one extracted run of it.
-     - One schematic run at tt of each bench, timed through desgap.benches on an 8-core development machine, took 9.9 s (dc), 3.0 s (ac), 2.3 s (noise) and 11.0 s (one mismatch sample of dc). A whole ``.ci/run`` on a clean clone there took 33.6 core-minutes, 7 minutes of wall time. The start-up and loop benches are not built yet (bandgap:spec:settling, bandgap:spec:phase_margin).
+     - One schematic run of each bench at tt, timed through desgap.benches and desgap.spice on an 8-core development machine with four runs at once, took 9.3 s (dc), 0.8 s (ac), 0.8 s (noise) and 8.4 s (one mismatch sample of dc). The benches as they stood before the committed nodeset and the two dc sweeps from 25 C took 9.2 s, 2.4 s, 2.4 s and 9.2 s there, and at ff_hv and 125 C with 10 pF the ac and noise runs took 100 s and 97 s against 8.8 s and 9.0 s now. A whole ``.ci/run`` on a clean clone with CI=true took 23.7 core-minutes there, 8 minutes of wall time. The start-up and loop benches are not built yet (bandgap:spec:settling, bandgap:spec:phase_margin).
    * - 7
      - The optimum R2/R1 runs from 5.90 to 6.25 where the npn13G2 and resistor corners cross, so a single drawn ratio reaches 33 ppm/C there, and a coarse unit step of 0.25 reaches 47 ppm/C.
      - risk of a missed row

@@ -161,34 +161,21 @@ def noise_table(found, count=8):
 
 def operating_point(netlist_text, simulator):
     """Node voltages, supply current and saturation margins at tt and 27 C, from one operating-point run."""
-    from desgap import benches, kit, nodeset
+    from desgap import kit, nodeset
 
-    corner = kit.corners()["tt"]
-    lines = [
-        "operating point",
-        *corner.model_lines(),
-        f".option {benches.options()}",
-        ".temp 27",
-        f".param vdd={corner.vdd}",
-        netlist_text.rstrip(),
-        "VDD vdd 0 {vdd}",
-        "Xdut vdd 0 vref bandgap",
-        f".include {nodeset.COMMITTED}",
-        ".control",
-        "op",
-        "let idd = -i(vdd) * 1e6",
-        'echo "idd_ua = $&idd"',
-    ]
+    control = ["let idd = -i(vdd) * 1e6", 'echo "idd_ua = $&idd"']
     for i, node in enumerate(NODES):
         name = node if node == "vref" else f"xdut.{node}"
-        lines += [f"let node{i} = v({name})", f'echo "node{i} = $&node{i}"']
+        control += [f"let node{i} = v({name})", f'echo "node{i} = $&node{i}"']
     for i, (device, model) in enumerate(SATURATION):
         for quantity in ("vds", "vdss"):
-            lines += [f"let {quantity}{i} = abs(@n.xdut.{device}.{model}[{quantity}])", f'echo "{quantity}{i} = $&{quantity}{i}"']
-    lines += [".endc", ".end"]
+            control += [f"let {quantity}{i} = abs(@n.xdut.{device}.{model}[{quantity}])",
+                        f'echo "{quantity}{i} = $&{quantity}{i}"']
+    deck = nodeset.operating_deck("operating point", netlist_text, kit.corners()["tt"], control,
+                                  include=nodeset.COMMITTED)
     expect = ["idd_ua", *(f"node{i}" for i in range(len(NODES)))]
     expect += [f"{quantity}{i}" for i in range(len(SATURATION)) for quantity in ("vds", "vdss")]
-    figures = simulator.run("datasheet_op", "\n".join(lines), expect=expect).figures
+    figures = simulator.run("datasheet_op", deck, expect=expect).figures
 
     saturation = {}
     for i, (device, _) in enumerate(SATURATION):

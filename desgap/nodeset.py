@@ -29,9 +29,10 @@ def is_net(name, cells):
     return len(parts) == 2 or (len(parts) == 3 and parts[1] in cells)
 
 
-def deck(text, corner):
+def operating_deck(title, text, corner, control, include=None):
+    """One operating point of the block at `corner` and 27 C, with the `control` lines after op."""
     lines = [
-        "bandgap operating point for the nodeset",
+        title,
         *corner.model_lines(),
         f".option {benches.options()}".rstrip(),
         f".temp {TEMP:g}",
@@ -39,15 +40,16 @@ def deck(text, corner):
         text.rstrip(),
         "VDD vdd 0 {vdd}",
         f"X{DUT[1:]} vdd 0 vref bandgap",
-        ".control",
-        "op",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {TABLE} all",
-        ".endc",
-        ".end",
     ]
+    if include is not None:
+        lines.append(f".include {include}")
+    lines += [".control", "op", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def deck(text, corner):
+    control = ["set wr_singlescale", "set wr_vecnames", f"wrdata {TABLE} all"]
+    return operating_deck("bandgap operating point for the nodeset", text, corner, control)
 
 
 def read_nodes(path):

@@ -86,27 +86,22 @@ def test_committed_nodeset_is_the_operating_point(tmp_path):
     corner = kit.corners()["tt"]
     cards = dict(re.findall(r"v\(([^)]+)\)=(\S+)", COMMITTED.read_text()))
     assert {"vref", "xdut.pg", "xdut.x", "xdut.y", "xdut.e2", "xdut.e3", "xdut.xamp.o1", "xdut.xstartup.s"} <= set(cards)
-    deck = "\n".join([
-        "nodeset check",
-        *corner.model_lines(),
-        f".option {benches.options()}",
-        ".temp 27",
-        f".param vdd={corner.vdd}",
-        SCHEMATIC.read_text(),
-        "VDD vdd 0 {vdd}",
-        "Xdut vdd 0 vref bandgap",
-        f".include {COMMITTED}",
-        ".control",
-        "op",
-        'echo "vref = $&v(vref)"',
-        'echo "pg = $&v(xdut.pg)"',
-        ".endc",
-        ".end",
-    ])
+    control = ['echo "vref = $&v(vref)"', 'echo "pg = $&v(xdut.pg)"']
+    deck = nodeset.operating_deck("nodeset check", SCHEMATIC.read_text(), corner, control, include=COMMITTED)
     result = spice.Simulator(tmp_path, jobs=1, runs=1).run("op", deck, expect=["vref", "pg"])
     assert "gmin stepping" not in result.log
     assert result.figures["vref"] == pytest.approx(float(cards["vref"]), abs=1e-4)
     assert result.figures["pg"] == pytest.approx(float(cards["xdut.pg"]), abs=1e-4)
+
+
+def test_operating_deck_includes_a_nodeset_before_the_control_block():
+    corner = kit.corners()["tt"]
+    plain = nodeset.operating_deck("plain", ".subckt bandgap VDD VSS VREF\n.ends", corner, ["print v(vref)"])
+    assert ".include" not in plain
+    assert plain.splitlines()[-5:] == [".control", "op", "print v(vref)", ".endc", ".end"]
+    given = nodeset.operating_deck("given", "", corner, [], include=COMMITTED)
+    lines = given.splitlines()
+    assert lines[lines.index(".control") - 1] == f".include {COMMITTED}"
 
 
 def test_benches_include_the_nodeset():

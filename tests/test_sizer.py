@@ -16,14 +16,10 @@ CHARGE = 1.602176634e-19
 THERMAL_VOLTAGE = BOLTZMANN * (27 + 273.15) / CHARGE
 RELATIONS = {"kit": {"core": {"24": {"optimum": {"ratio": 7.6}}}}}
 
-# no node has a DC path: a current source drives vref into a capacitor, and pg, x and y, which
-# the benches' starting guess names, hang on capacitors alone
+# vref has no DC path, only a current source into a capacitor
 NO_DC_PATH = """.subckt bandgap VDD VSS VREF
 I1 VSS VREF 1u
 C1 VREF VSS 1p
-C2 pg VSS 1p
-C3 x VSS 1p
-C4 y VSS 1p
 .ends bandgap
 """
 

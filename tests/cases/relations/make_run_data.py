@@ -1,7 +1,3 @@
-"""Remakes the rppd and npn13G2 run data of tests/test_relations.py from the kit.
-
-Run from the checkout's top folder as `python3 tests/cases/relations/make_run_data.py`.
-"""
 import shutil
 import sys
 import tempfile

@@ -88,6 +88,34 @@ def size(args):
     return 0
 
 
+def size_loop(args):
+    """Size the compensation and the start-up of the committed design, keeping its core and amplifier.
+
+    The candidate of the last full sizing run that is the committed design takes the new loop record
+    and digest, so that the datasheet still finds it.
+    """
+    from desgap import noise, spec
+    from desgap.sizing import block, core
+
+    path = Path(args.report)
+    try:
+        values = design.load(args.design)
+        report = json.loads(path.read_text())
+        sizer = block.Sizer(spec.load(), args.tables, {}, jobs=args.jobs)
+        values, report = sizer.resize_loop(values, report)
+    except FileNotFoundError as error:
+        print(f"desgap size --loop: {error}; run `desgap size` first", file=sys.stderr)
+        return 1
+    except (design.DesignError, json.JSONDecodeError, core.SizingError, spice.SpiceError, noise.NoiseError,
+            kit.KitError, ValueError) as error:
+        print(f"desgap size --loop: {error}", file=sys.stderr)
+        return 1
+    block.write_design(values, args.design, "desgap size --loop")
+    write_report(report, path)
+    print(f"wrote {args.design} and {path}")
+    return 0
+
+
 def write_report(report, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(report, indent=2, default=str) + "\n")
@@ -116,13 +144,22 @@ def main(argv=None):
     step.add_argument("--report", default="build/bandgap/sizing.json")
     step.add_argument("--relations", default="build/relations.json")
     step.add_argument("--jobs", type=int)
+    step.add_argument("--loop", action="store_true",
+                      help="size only the compensation and the start-up of the committed design")
     step = steps.add_parser("datasheet", help="write doc/bandgap.rst from the sizing, noise and signoff reports")
     step.add_argument("--out", default="doc/bandgap.rst")
     step = steps.add_parser("rules", help="run the own layout rule checks on the drawn cells")
     step.add_argument("--gds", default="build/gds")
     step.add_argument("--out", default="build/rules")
-    args = parser.parse_args(argv)
+    step = steps.add_parser("stb", help="loop gain of the block broken at pg, for signoff's stb bench", add_help=False)
+    args, rest = parser.parse_known_args(argv)
 
+    if args.step == "stb":
+        from desgap import loop
+
+        return loop.main(rest)
+    if rest:
+        parser.error(f"unrecognized arguments: {' '.join(rest)}")
     if args.step == "relations":
         from desgap import relations
 
@@ -137,7 +174,7 @@ def main(argv=None):
         return gmid.main(["extract", "--out", args.out, *jobs])
 
     if args.step == "size":
-        return size(args)
+        return size_loop(args) if args.loop else size(args)
     if args.step == "datasheet":
         from desgap import datasheet
 

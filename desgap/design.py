@@ -40,6 +40,7 @@ def load(path=DEFAULT):
         "units": _number(data.get("npn"), path, "units", whole=True),
         "r1_ohm": _number(data.get("resistors"), path, "r1_ohm"),
         "ratio": _number(data.get("resistors"), path, "ratio"),
+        "i0": _number(data, path, "branch_current_ua") * 1e-6,
         "devices": _devices(data.get("devices"), path),
     }
 

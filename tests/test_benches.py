@@ -96,3 +96,49 @@ def test_rising_output_by_hand(tmp_path):
     vmid = 1 + 1e-3 * (42.5 - 27)
     assert result.figures["tc_ppm"] == pytest.approx(span / vmid / 165 * 1e6, rel=1e-3)
     assert result.values["vref"] == pytest.approx([1 - 67e-3, 1.0, 1 + 98e-3], rel=1e-4)
+
+
+# A stand-in whose output steps to `final` at 10 us and charges through 100 kOhm into 90 pF plus the
+# bench's 10 pF, a 10 us time constant. It stays within 1 % of its value at 80 us from
+# 10 us + 10 us ln(1 / (0.01 (1 - e^-7) + e^-7)) = 55.19 us on.
+SETTLING = """.subckt bandgap VDD VSS VREF
+Vstep target VSS pwl(0 0 10u 0 10.001u {final})
+Rout target VREF 100k
+Cout VREF VSS 90p
+.ends bandgap"""
+
+
+def settle(folder, final):
+    stand_in = SETTLING.replace("{final}", f"{final}")
+    deck = benches.deck("startup", stand_in, kit.corners()["tt"], cload="10p", tramp="10u")
+    return spice.Simulator(folder, jobs=1, runs=1).run("startup", deck, expect=["settle_us", "vref_end"]).figures
+
+
+def test_startup_bench_settling_time_by_hand(tmp_path):
+    found = settle(tmp_path, 1.2)
+    assert found["vref_end"] == pytest.approx(1.2 * (1 - 2.718281828 ** -7), rel=1e-3)
+    assert found["settle_us"] == pytest.approx(55.19, abs=0.15)
+
+
+@pytest.mark.parametrize("final, stuck", [(0.899, True), (0.901, False), (1.399, False), (1.401, True)])
+def test_startup_bench_final_value_window(tmp_path, final, stuck):
+    # the window is on the value at 80 us, which is final (1 - e^-7)
+    found = settle(tmp_path, final / (1 - 2.718281828 ** -7))
+    if stuck:
+        assert found["settle_us"] == 80
+    else:
+        assert found["settle_us"] == pytest.approx(55.19, abs=0.15)
+
+
+def test_startup_bench_dead_output_reads_80(tmp_path):
+    # the output port is left open inside the cell, so vref stays at 0 V, as in a block stuck at zero current
+    stand_in = SETTLING.replace("{final}", "1.2").replace("Rout target VREF", "Rout target inner")
+    deck = benches.deck("startup", stand_in, kit.corners()["tt"], cload="10p", tramp="10u")
+    found = spice.Simulator(tmp_path, jobs=1, runs=1).run("startup", deck, expect=["settle_us"]).figures
+    assert found["settle_us"] == 80
+
+
+def test_startup_bench_without_the_cell_fails(tmp_path):
+    deck = benches.deck("startup", "* no cells\n", kit.corners()["tt"], cload="10p", tramp="10u")
+    with pytest.raises(spice.SpiceError):
+        spice.Simulator(tmp_path, jobs=1, runs=1).run("startup", deck, expect=["settle_us"])

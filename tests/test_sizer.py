@@ -7,7 +7,8 @@ from types import SimpleNamespace
 import pytest
 
 from desgap import cli, kit, netlist, nodeset, noise, spec, spice
-from desgap.sizing import block, core
+from desgap import loop
+from desgap.sizing import block, core, stability
 
 TABLES = Path(__file__).parent / "cases" / "gmid_sizing"
 TT = kit.corners()["tt"]
@@ -69,13 +70,18 @@ class Runs:
     the worst sample at tt for each unit count. Each run records its netlist and the nodeset it was given.
     """
 
-    def __init__(self, monkeypatch, noise_nv=(250.0,), tc=None, supply=None, mismatch=None, reverse=False):
+    def __init__(self, monkeypatch, noise_nv=(250.0,), tc=None, supply=None, mismatch=None, reverse=False,
+                 psrr=None, margin=lambda pf: 90.0 - 900.0 / pf, offsets=None):
         names = list(kit.corners())
         self.noise_nv = list(noise_nv)
         self.tc = dict.fromkeys(names, 10.0) | (tc or {"ss_lv": 20.0})
         self.supply = dict.fromkeys(names, 30.0) | (supply or {"ss_lv": 45.0})
         self.mismatch = mismatch or {24: 20.0}
         self.corners = names[::-1] if reverse else names
+        self.psrr = dict.fromkeys(names, 70.0) | (psrr or {})
+        self.margin = margin
+        self.offsets = offsets or {("ff_hv", 125): 0.0}
+        self.probed = []
         self.noise_runs = 0
         self.solved = []
         self.given = []
@@ -85,12 +91,15 @@ class Runs:
         monkeypatch.setattr(noise, "worst", self.noise)
         monkeypatch.setattr(core, "dc_figures", self.dc_figures)
         monkeypatch.setattr(core, "monte_carlo", self.monte_carlo)
+        monkeypatch.setattr(core, "bench_figures", self.bench_figures)
+        monkeypatch.setattr(stability, "phase_margins", self.phase_margins)
         # whole rppd units draw the ratio in steps of about 0.02
         monkeypatch.setattr(block.resistor_array, "plan", lambda r1, ratio: SimpleNamespace(ratio=round(ratio, 2)))
 
     @staticmethod
     def netlist(values, command):
-        return json.dumps({"units": values["units"], "i0": values["i0"], "ratio": values["ratio"]})
+        return json.dumps({"units": values["units"], "i0": values["i0"], "ratio": values["ratio"],
+                           "cc": block.amplifier.compensation_pf(values["devices"]["CC"])})
 
     def solve(self, text, simulator, name):
         self.solved.append(text)
@@ -106,6 +115,23 @@ class Runs:
     def dc_figures(self, simulator, text, corners, tag, seed=None, nodeset=None):
         self.given.append((text, nodeset))
         return {name: {"tc_ppm": [self.tc[name]], "idd_ua": [self.supply[name]]} for name in self.corners}
+
+    def bench_figures(self, simulator, bench, text, corners, conditions, tag, nodeset=None):
+        self.given.append((text, nodeset))
+        assert bench == "ac"
+        return {(name, tuple(c.items())): {"psrr_db": self.psrr[name]} for name in self.corners for c in conditions}
+
+    def phase_margins(self, text, corners, temps, folder, nodeset_file=None, jobs=None, cases=None):
+        self.given.append((text, nodeset_file))
+        pm = self.margin(json.loads(text)["cc"])
+        cases = cases or [(name, temp) for name in self.corners for temp in temps]
+        self.probed.append(list(cases))
+        found = {}
+        for case in cases:
+            offset = self.offsets.get(case, 5.0)
+            offset = offset(json.loads(text)["cc"]) if callable(offset) else offset
+            found[case] = loop.Margins(pm + offset, 10.0, 2e5, 56.0, True, True)
+        return found
 
     def monte_carlo(self, simulator, text, corner, samples, tag, nodeset=None):
         self.given.append((text, nodeset))
@@ -254,3 +280,28 @@ def test_sizing_samples_stay_clear_of_signoff_samples():
     assert seeds == set(found) and len(seeds) == block.SAMPLES
     assert min(seeds) == 100001
     assert not seeds & signoff
+
+
+def test_compensation_is_the_least_capacitor_that_holds_the_margin(tmp_path, monkeypatch):
+    # the stand-in margin is 90 - 900 / C at ff_hv and 5 degrees more elsewhere, so 60 degrees needs 30 pF
+    Runs(monkeypatch)
+    values, report = sizer(tmp_path).run({"i0": 5e-6})
+    record = report["candidates"][0]["loop"]
+    assert record["compensation_pf"] == 30.0
+    assert block.amplifier.compensation_pf(values["devices"]["CC"]) == pytest.approx(30.0, rel=0.01)
+    assert {s["pf"] for s in record["search"]} >= {29.0, 30.0}
+    assert all(s["corner"] == "ff_hv" and s["temp"] == 125 for s in record["search"])
+
+
+def test_case_outside_the_search_joins_it(tmp_path, monkeypatch):
+    # ff_hv at 125 C has the most margin at the start and the least above 10 pF, so the search on the
+    # four least cases picks 30 pF, the check at every case finds ff_hv short, and 32 pF holds it
+    offsets = {("tt", 27): 4.0, ("ss_lv", 125): 3.0, ("ff_lv", -40): 2.0, ("sf", 27): 1.0,
+               ("ff_hv", 125): lambda pf: 10.0 if pf < 10 else -1.0}
+    runs = Runs(monkeypatch, offsets=offsets)
+    values, report = sizer(tmp_path).run({"i0": 5e-6})
+    record = report["candidates"][0]["loop"]
+    assert record["compensation_pf"] == 32.0
+    assert record["search_cases"] == ["sf 27", "ff_lv -40", "ss_lv 125", "tt 27", "ff_hv 125"]
+    assert min(m["pm_deg"] for m in record["phase_margin"].values()) >= 60.0
+    assert len(runs.probed[0]) == 24 and all(len(p) in (4, 5, 24) for p in runs.probed)

@@ -48,6 +48,21 @@ def _mos(kind, width, length, units=1):
     return device
 
 
+def capacitor(pf):
+    """A square cap_cmim of at least `pf` picofarads, its side on a 0.1 um grid."""
+    side = math.ceil(math.sqrt(pf * 1e-12 / CMIM_DENSITY) * 10 - 1e-6) / 10
+    return {"type": "cmim", "w": side, "l": side}
+
+
+def compensation_pf(device):
+    return device["w"] * device["l"] * CMIM_DENSITY * 1e12
+
+
+def with_compensation(values, pf):
+    """A copy of the design values with the compensation capacitor of `pf` picofarads."""
+    return dict(values, devices=dict(values["devices"], CC=capacitor(pf)))
+
+
 def size(tables, i0, targets=Targets(), corner=None):
     """Device sizes of the mirror, the amplifier and the start-up for branch current `i0` in A.
 
@@ -80,7 +95,6 @@ def size(tables, i0, targets=Targets(), corner=None):
     # values; that is the headroom above the load, so the datasheet's operating point reports it
     room = {"load_vgs_125": load.vgs}
 
-    side_cap = math.sqrt(targets.compensation_pf * 1e-12 / CMIM_DENSITY)
     devices = {
         "MA": dict(unit),
         "MB": dict(unit),
@@ -92,7 +106,7 @@ def size(tables, i0, targets=Targets(), corner=None):
         "MN1": dict(load_device),
         "MN2": dict(load_device),
         "M2": dict(second_device),
-        "CC": {"type": "cmim", "w": round(side_cap, 1), "l": round(side_cap, 1)},
+        "CC": capacitor(targets.compensation_pf),
         "MS1": dict(unit),
         "MS2": {"type": "nmos", "w": 0.3, "l": 10.0, "series": 20},
         "MS3": {"type": "pmos", "w": 2.0, "l": 1.0},

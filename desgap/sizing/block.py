@@ -4,7 +4,7 @@ from pathlib import Path
 
 from desgap import benches, kit, netlist, nodeset, noise, spice
 from desgap.layout import resistor_array
-from desgap.sizing import amplifier, core, rules
+from desgap.sizing import amplifier, core, rules, stability
 
 # budgets close at this fraction of each limit, so the table's rows keep a margin
 MARGIN = 0.9
@@ -88,8 +88,11 @@ class Sizer:
         self.supply_budget = self.supply_budget_ua * 1e-6
         self.tc_budget = MARGIN * rows["tc"].maximum
         self.mismatch_budget = MISMATCH_BUDGET
+        # a least limit keeps its margin by the same fraction, above the limit
+        self.psrr_budget = rows["psrr"].minimum / MARGIN
         self.report = {"budgets": {"noise_nv": self.noise_budget, "supply_ua": self.supply_budget * 1e6,
-                                   "tc_ppm": self.tc_budget, "tc_mismatch_ppm": self.mismatch_budget}}
+                                   "tc_ppm": self.tc_budget, "tc_mismatch_ppm": self.mismatch_budget,
+                                   "psrr_db": self.psrr_budget, "phase_margin_deg": stability.PHASE_MARGIN_TARGET}}
 
     def values(self, units, i0, ratio, targets):
         dvbe = delta_vbe(self.simulator, units, i0, self.tt)
@@ -156,6 +159,66 @@ class Sizer:
                 return values, targets, i0, steps
             targets, i0 = move.targets, move.i0
 
+    def phase_margins(self, values, tag, cases=None):
+        text = self.text(values)
+        temps = self.spec.rows["phase_margin"].at.get("temp", [27])
+        return stability.phase_margins(text, self.spec.corners, temps, self.root / "stb" / tag,
+                                       self.operating_point(text), self.jobs, cases)
+
+    def psrr(self, values, tag):
+        text = self.text(values)
+        figures = core.bench_figures(self.simulator, "ac", text, self.spec.corners,
+                                     self.spec.rows["psrr"].conditions(), f"psrr_{tag}",
+                                     nodeset=self.operating_point(text))
+        return core.least(figures, "psrr_db")
+
+    def size_loop(self, values, tag):
+        """The compensation capacitor from the probe, then the noise, supply and PSRR that it moves."""
+        measured = {}
+        pf = amplifier.compensation_pf(values["devices"]["CC"])
+        margins = self.phase_margins(values, f"{tag}_{pf:.3g}pF")
+        cases = stability.least_cases(margins)
+
+        def measure(pf):
+            trial = amplifier.with_compensation(values, pf)
+            found = self.phase_margins(trial, f"{tag}_{pf:g}pF", cases)
+            pm, (corner, temp) = stability.worst(found)
+            measured[pf] = {"pf": pf, "pm_deg": pm, "corner": corner, "temp": temp,
+                            "ugf_khz": found[(corner, temp)].ugf_hz / 1e3}
+            self.log(f"  Cc {pf:g} pF: least phase margin {pm:.1f} degrees at {corner}, {temp:g} C "
+                     f"of {len(cases)} cases")
+            return pm
+
+        # a case outside the search's that misses at the choice joins them, and the search goes on from there
+        for _ in range(len(margins)):
+            pf, history = stability.size_compensation(measure, pf)
+            chosen = amplifier.with_compensation(values, pf)
+            margins = self.phase_margins(chosen, f"{tag}_{pf:g}pF_all")
+            pm, case = stability.worst(margins)
+            if pm >= stability.PHASE_MARGIN_TARGET:
+                break
+            cases.append(case)
+            measured.clear()
+        else:
+            raise core.SizingError(f"no capacitor holds {stability.PHASE_MARGIN_TARGET:g} degrees at every case")
+        values = chosen
+        found = self.noise(values, f"{tag}_loop")
+        supply, supply_corner, _ = self.supply(values, f"{tag}_loop")
+        psrr, (psrr_corner, psrr_condition) = self.psrr(values, tag)
+        record = {
+            "compensation_pf": pf,
+            "search": [measured[p] for p, _ in history],
+            "search_cases": [f"{c} {t:g}" for c, t in cases],
+            "phase_margin": {f"{c} {t:g}": {"pm_deg": m.pm_deg, "ugf_khz": m.ugf_hz / 1e3, "gm_db": m.gm_db,
+                                             "dc_db": m.dc_db} for (c, t), m in margins.items()},
+            "noise_nv": found["total_nv"], "noise_corner": found["corner"],
+            "supply_ua": supply * 1e6, "supply_corner": supply_corner,
+            "psrr_db": psrr, "psrr_where": f"{psrr_corner} " + " ".join(f"{k}={v}" for k, v in psrr_condition),
+        }
+        self.log(f"  Cc {pf:g} pF: noise {found['total_nv']:.1f} nV/rtHz at {found['corner']}, supply "
+                 f"{supply * 1e6:.1f} uA at {supply_corner}, PSRR {psrr:.1f} dB at {record['psrr_where']}")
+        return values, record
+
     def choose_ratio(self, values, low, high, tag):
         """The drawable R2/R1 in [low, high] with the least worst box TC over the eight corners."""
         corners = self.spec.corners
@@ -207,10 +270,11 @@ class Sizer:
             values, targets_n, i0_n, steps = self.size_noise(units, i0, ratio, targets)
             ratio_n, drawn, worst_tc, per_corner = self.choose_ratio(values, ratio - RATIO_SPAN, ratio + RATIO_SPAN, units)
             values["ratio"] = ratio_n
+            values, loop_record = self.size_loop(values, units)
             mismatch = self.mismatch(values, units)
             candidate = {"units": units, "values": values, "noise_steps": steps, "ratio": ratio_n,
                          "drawn_ratio": drawn, "worst_tc": worst_tc, "tc_corner": per_corner["tc_corner"],
-                         "tc_per_corner": per_corner, "mismatch": mismatch,
+                         "tc_per_corner": per_corner, "mismatch": mismatch, "loop": loop_record,
                          "netlist_digest": netlist.digest(values)}
             candidate["misses"] = self.misses(candidate)
             candidates.append(candidate)
@@ -225,19 +289,36 @@ class Sizer:
         raise BudgetsMissed("no unit count meets every budget: " + "; ".join(
             f"n = {c['units']} misses {', '.join(c['misses'])}" for c in candidates), self.report)
 
+    def resize_loop(self, values, report):
+        """The loop stage alone on the committed design, continuing its candidate in `report`."""
+        digest = netlist.digest(values)
+        found = [c for c in report.get("candidates", []) if c.get("netlist_digest") == digest]
+        if not found:
+            raise core.SizingError("no candidate of the sizing report is the committed design")
+        candidate = found[-1]
+        values, candidate["loop"] = self.size_loop(values, f"{values['units']}_committed")
+        candidate["netlist_digest"] = netlist.digest(values)
+        candidate["misses"] = self.misses(candidate)
+        report["budgets"] = self.report["budgets"]
+        return values, report
+
     def misses(self, candidate):
         """Each budget that the candidate misses, with its value, where it was found and the excess."""
-        measured = candidate["noise_steps"][-1]
         per_corner = candidate["tc_per_corner"]
         mismatch = candidate["mismatch"]["tt"]
-        checks = [
-            ("noise", measured["noise_nv"], "nV/rtHz", measured["noise_corner"], self.noise_budget),
-            ("supply_current", per_corner["supply_ua"], "uA", per_corner["supply_corner"], self.supply_budget_ua),
+        loop = candidate["loop"]
+        above = [
+            ("noise", loop["noise_nv"], "nV/rtHz", loop["noise_corner"], self.noise_budget),
+            ("supply_current", loop["supply_ua"], "uA", loop["supply_corner"], self.supply_budget_ua),
             ("tc", candidate["worst_tc"], "ppm/C", candidate["tc_corner"], self.tc_budget),
             ("tc_mismatch", mismatch["worst"], "ppm/C", f"tt (seed {mismatch['seed']})", self.mismatch_budget),
         ]
-        return [f"{name} {value:.2f} {unit} at {where}, {value - budget:.2f} {unit} over the budget of {budget:g} {unit}"
-                for name, value, unit, where, budget in checks if not value <= budget]
+        below = [("psrr", loop["psrr_db"], "dB", loop["psrr_where"], self.psrr_budget)]
+        misses = [f"{name} {value:.2f} {unit} at {where}, {value - budget:.2f} {unit} over the budget of {budget:g} {unit}"
+                  for name, value, unit, where, budget in above if not value <= budget]
+        misses += [f"{name} {value:.2f} {unit} at {where}, {budget - value:.2f} {unit} under the budget of {budget:g} {unit}"
+                   for name, value, unit, where, budget in below if not value >= budget]
+        return misses
 
 
 def write_design(values, path, command):

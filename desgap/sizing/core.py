@@ -21,6 +21,30 @@ def dc_figures(simulator, netlist, corners, tag, seed=None, nodeset=None):
     return {name: results[f"{tag}_{name}"].values for name in corners}
 
 
+def bench_figures(simulator, bench, netlist, corners, conditions, tag, nodeset=None):
+    """One bench at each corner and each condition of a row: {(corner name, condition items): figures}."""
+    cases = {}
+    for name, corner in corners.items():
+        for condition in conditions:
+            label = "_".join(f"{k}{v}" for k, v in condition.items())
+            cases[(name, tuple(condition.items()))] = (f"{tag}_{name}_{label}".replace("-", "m"), corner, condition)
+    decks = {run: benches.deck(bench, netlist, corner, nodeset=nodeset, **condition)
+             for run, corner, condition in cases.values()}
+    results = simulator.run_all(decks)
+    return {case: results[run].figures for case, (run, _, _) in cases.items()}
+
+
+def least(values, key):
+    """The smallest value printed under `key` and its case; equal values go to the first case in sorted order."""
+    if not values:
+        raise SizingError("no figures to pick the least of")
+    for case, found in values.items():
+        if key not in found:
+            raise SizingError(f"{case} printed no {key}")
+    case = min(sorted(values), key=lambda c: values[c][key])
+    return values[case][key], case
+
+
 def worst(values, key="tc_ppm"):
     """The largest value printed under `key` and the corner or sample that gave it."""
     if not values:

@@ -2,6 +2,9 @@ bandgap startup: settling after a supply ramp from 0 V
 VDD vdd 0 pwl(0 0 {tramp} {vdd})
 Xdut vdd 0 vref bandgap
 CL vref 0 {cload}
+* Trapezoidal integration stopped two runs at tfast_pslow and -40 C with "timestep too small" on an
+* npn13G2 unit of Q3, so the run integrates by Gear's method.
+.option method=gear
 .control
 * uic starts every node at 0 V, the state of a part whose supply has been off. The 100 ns step bounds
 * the resolution of settle_us. A 20 ns step gave the same figure within 0.1 us in four times the run time.

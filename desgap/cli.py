@@ -89,7 +89,7 @@ def size(args):
 
 
 def size_loop(args):
-    """Size the compensation and the start-up of the committed design, keeping its core and amplifier.
+    """Place the start-up and size the compensation of the committed design, keeping its core and amplifier.
 
     The candidate of the last full sizing run that is the committed design takes the new loop record
     and digest, so that the datasheet still finds it.

@@ -264,6 +264,56 @@ The ranking of the worst case, {noise_case}, from ``desgap noise``. Shares are o
 
 {ranking}
 
+Loop stability
+--------------
+
+The loop is broken at pg, where MR and the second stage M2 drive the gates of the branch sources,
+the tail and the start-up's copies. ``desgap stb`` flattens the netlist, moves those gates to a node of
+their own and measures the loop gain by Tian's two injections between the two nodes. The compensation
+capacitor Cc from o1 to VSS sets the dominant pole. ``desgap size`` chose it from the probe at every
+corner and temperature of the phase_margin row, aiming at {pm_target:g} degrees on the schematic so that
+{extraction:g} degrees are left for extraction. Its search, on the cases of least margin:
+
+{compensation}
+
+Cc is {cc_pf:.1f} pF, a cap_cmim of {cc_side:g} um by {cc_side:g} um, the price of the margin in area.
+The capacitor carries no DC and so leaves the supply current unchanged. The worst output noise at
+10 kHz is {noise_after:.1f} nV/rtHz, against {noise_before:.1f} nV/rtHz in the sizing's last noise step
+with 5 pF. The supply rejection at 1 kHz is {psrr:.1f} dB at worst ({psrr_where}), about what it was
+with 5 pF, so the loop gain at 1 kHz does not set it. The loop gain at tt and 27 C and at the case of
+least margin, from runs of ``desgap stb`` made by ``desgap datasheet`` (build/bandgap/datasheet/loop):
+
+{bode}
+
+Start-up
+--------
+
+The start-up pulls pg down through MS3 and adds to the amplifier's tail through MSB while its node s is
+low. MK, a copy of a branch source at a 24th of its current, drives s against MS2, which mirrors a second
+copy MM through the diode MS5 at three times its current but is held by RS below it near n Vt ln 3 / RS.
+Below the release MS2 wins and s stays low. Above it MK lifts s, and MS3 and MSB turn off. The release
+current is PTAT over rppd, as I0 is, so its ratio to I0 moves little over the corners. The boost matters
+because near the release the input pair sees only (1 - I/I0) Vt ln 8 and passes little of its tail to
+o1. At zero current nothing flows through the copies, so MKF holds s low while vref is below about half a
+volt, and 0.1 pF on s keeps it low while MS5's gate charges at power-up. ``desgap size`` measures the
+release at every corner and temperature of the settling row, with pg held by a source that falls slowly
+from near VDD, as the branch current at which MS3 carries less than a hundredth of it. The comparator
+has hysteresis. Rising, it lets go at the current in the table, which at some cold corners lies a little
+above I0, and it stays off as the loop then brings the current back to I0, as the closed loop's current
+in MS3 shows:
+
+{release}
+
+After release the start-up draws the copies' currents and the pull-up of vref's detector, and MS3 and
+MSB are off. vref at tt and 27 C moves by {vref_shift} when the start-up is removed from a converged
+operating point, solved with reltol 1e-6.
+
+The slowest settling of signoff's runs is {slowest_us:.1f} us at {slowest_where}. vref at that case,
+from the startup bench run again by ``desgap datasheet`` (build/bandgap/datasheet), which read
+{waveform_us:.1f} us:
+
+{waveform}
+
 Specification
 -------------
 
@@ -293,6 +343,101 @@ The noise steps of each candidate, on the worst case of the noise ranking.
 """
 
 
+def loop_runs(netlist_text, worst_case, folder="build/bandgap/datasheet/loop"):
+    """The probe's Bode points at tt and 27 C and at the case of least margin, each with its margins."""
+    from desgap import kit, loop, nodeset
+
+    corners = kit.corners()
+    found = {}
+    for corner, temp in [("tt", 27.0), worst_case]:
+        where = Path(folder) / f"{corner}_{temp:g}"
+        header = loop.write_header(corners[corner], temp, "10p", where / "header.spice")
+        margins, points, _, _ = loop.probe(netlist_text, header, where, nodeset_file=nodeset.COMMITTED)
+        found[(corner, temp)] = (margins, loop.bode(points, 1))
+    return found
+
+
+def bode_table(runs):
+    cases = list(runs)
+    frequencies = [f for f, _, _ in runs[cases[0]][1] if 10 <= f <= 1.01e7]
+    header = ["Frequency (Hz)"] + [f"{c} {t:g} C: |T| (dB), phase (deg)" for c, t in cases]
+    rows = []
+    for f in frequencies:
+        row = [f"{f:.0e}"]
+        for case in cases:
+            gain, phase = next((g, p) for freq, g, p in runs[case][1] if abs(freq / f - 1) < 1e-3)
+            row.append(f"{gain:.1f}, {phase:.1f}")
+        rows.append(row)
+    rows.append(["crossover"] + [f"{runs[c][0].ugf_hz / 1e3:.0f} kHz, margin {runs[c][0].pm_deg:.1f} deg" for c in cases])
+    return table(header, rows)
+
+
+def compensation_table(record):
+    rows = [[f"{s['pf']:g}", f"{s['pm_deg']:.1f}", f"{s['corner']}, {s['temp']:g} C", f"{s['ugf_khz']:.0f}"]
+            for s in record["search"]]
+    return table(["Cc (pF)", "Least margin (deg)", "Where", "Crossover (kHz)"], rows)
+
+
+def worst_loop_case(record):
+    name = min(record["phase_margin"], key=lambda k: (record["phase_margin"][k]["pm_deg"], k))
+    corner, temp = name.split()
+    return corner, float(temp)
+
+
+# the release cases that the plan names, then the least and the greatest over every case
+RELEASE_CASES = [("ff_lv", -40), ("ss_lv", -40), ("ff_hv", 125)]
+WAVEFORM_TIMES_US = [0, 1, 2, 5, 10, 15, 20, 30, 40, 60, 80]
+
+
+def release_table(record):
+    release = record["startup"]["release"]
+    least = min(release, key=lambda k: (release[k]["ratio"], k))
+    greatest = max(release, key=lambda k: (release[k]["ratio"], k))
+    drawing = max(release, key=lambda k: (release[k]["startup_ua"], k))
+    cases = [(f"{c} {t:g}", "") for c, t in RELEASE_CASES]
+    cases += [(least, "least release"), (greatest, "greatest release"), (drawing, "most after release")]
+    rows = []
+    for key, label in cases:
+        corner, temp = key.split()
+        entry = release[key]
+        rows.append([f"{corner}, {temp} C" + (f", {label}" if label else ""), f"{entry['release_ua']:.2f}",
+                     f"{entry['i0_ua']:.2f}", f"{entry['ratio']:.3f}", f"{entry['switch_ua'] * 1e3:.3f}",
+                     f"{entry['startup_ua']:.3f}"])
+    return table(["Case", "Release (uA)", "I0 (uA)", "Release / I0", "MS3 at I0 (nA)", "Start-up after release (uA)"],
+                 rows)
+
+
+def shift_text(uv):
+    # the operating points print vref to 0.1 uV
+    return "less than 0.1 uV" if abs(uv) < 0.1 else f"{uv:.1f} uV"
+
+
+def slowest_settling(measured):
+    """The settling case of signoff's values with the longest time, as (corner, {condition: value}, time)."""
+    entries = measured.get("settling")
+    if not entries:
+        raise DatasheetError("signoff's values hold no settling row")
+    where, value, _, _ = max(entries, key=lambda e: (e[1], e[0]))
+    corner, *conditions = where.split()
+    return corner, dict(c.split("=", 1) for c in conditions), value
+
+
+def waveform(netlist_text, corner, conditions, simulator):
+    """vref against time from the startup bench at one case, sampled at WAVEFORM_TIMES_US."""
+    from desgap import benches, kit
+
+    temp = float(conditions.pop("temp"))
+    deck = benches.deck("startup", netlist_text, kit.corners()[corner], temp=temp, **conditions)
+    deck = deck.replace("let vend =", "wrdata waveform.txt v(vref)\nlet vend =", 1)
+    result = simulator.run("datasheet_startup", deck, expect=["settle_us"])
+    rows = result.table("waveform.txt", 2)
+    samples = []
+    for moment in WAVEFORM_TIMES_US:
+        row = min(rows, key=lambda r: abs(r[0] - moment * 1e-6))
+        samples.append([f"{moment:g}", f"{row[1]:.4f}"])
+    return samples, result.figures["settle_us"]
+
+
 def open_items(candidates, chosen, limit):
     worst = {c: chosen["mismatch"][c]["worst"] for c in ("tt", "tslow_pfast", "tfast_pslow")}
     tried = ", ".join(str(c["units"]) for c in candidates)
@@ -309,10 +454,9 @@ def open_items(candidates, chosen, limit):
         f"single drawn ratio sits between two optima and leaves {chosen['worst_tc']:.1f} ppm/C before any mismatch. "
         f"The worst sample at tslow_pfast is {slow} ppm/C for n = {tried}.\n\n"
         "The output level of about 1.04 V is below the stretch window of 1.15 V to 1.25 V, as the relations study "
-        "predicts for the plain three-branch cell (doc/relations.rst). The loop's phase margin and the start-up "
-        "settling have no bench yet, and the 5 pF compensation capacitor is the plan's estimate for 60 degrees, not a "
-        "measured choice. The supply rejection keeps only about 5 dB of margin. The input pair's bulk is on VDD, for "
-        "headroom above the nMOS loads, and that is a path from the supply into the loop which no run has isolated yet."
+        "predicts for the plain three-branch cell (doc/relations.rst). The supply rejection keeps only about 5 dB "
+        "of margin. The input pair's bulk is on VDD, for headroom above the nMOS loads, and that is a path from the "
+        "supply into the loop which no run has isolated yet."
     )
 
 
@@ -359,7 +503,7 @@ def write(out=OUT, values_path=VALUES, sizing_path=SIZING, noise_path=NOISE, sim
     found_noise = _read_json(noise_path, "noise ranking")
     measured = read_values(values_path)
     netlists = sorted({n for rows in measured.values() for _, _, _, n in rows})
-    simulator = simulator or spice.Simulator("build/bandgap/datasheet", jobs=1, runs=1)
+    simulator = simulator or spice.Simulator("build/bandgap/datasheet", jobs=1, runs=2)
     point = operating_point(netlist_writer.block(values, "`desgap datasheet`"), simulator)
 
     from desgap.layout import resistor_array
@@ -395,7 +539,26 @@ def write(out=OUT, values_path=VALUES, sizing_path=SIZING, noise_path=NOISE, sim
         [c["units"], s["step"], f"{s['i0_ua']:.2f}", f"{s['noise_nv']:.1f}", f"{s['supply_ua']:.1f}", _rule(s["rule"])]
         for c in sizing["candidates"] for s in c["noise_steps"] if "noise_nv" in s
     ])
+    from desgap.sizing import amplifier, stability
+
+    record = chosen.get("loop")
+    if not record:
+        raise DatasheetError("the committed candidate has no loop record; run `desgap size --loop`")
+    block_text = netlist_writer.block(values, "`desgap datasheet`")
+    runs = loop_runs(block_text, worst_loop_case(record))
+    slow_corner, slow_conditions, slow_us = slowest_settling(measured)
+    samples, waveform_us = waveform(block_text, slow_corner, dict(slow_conditions), simulator)
+    cc_pf = amplifier.compensation_pf(values["devices"]["CC"])
     text = PROSE.format(
+        pm_target=stability.PHASE_MARGIN_TARGET,
+        extraction=stability.PHASE_MARGIN_TARGET - specification.rows["phase_margin"].minimum,
+        compensation=compensation_table(record), cc_pf=cc_pf, cc_side=values["devices"]["CC"]["w"],
+        noise_before=chosen["noise_steps"][-1]["noise_nv"], noise_after=record["noise_nv"],
+        psrr=record["psrr_db"], psrr_where=record["psrr_where"], bode=bode_table(runs),
+        release=release_table(record),
+        vref_shift=shift_text(record["startup"]["vref_shift_uv"]),
+        slowest_us=slow_us, slowest_where=f"{slow_corner} " + " ".join(f"{k}={v}" for k, v in slow_conditions.items()),
+        waveform_us=waveform_us, waveform=table(["Time (us)", "vref (V)"], samples),
         sizing=sizing_path, noise=noise_path, values=values_path, ports=ports, core=core,
         devices=device_table(values["devices"]), operating=operating, saturation=saturation_table(point),
         noise_case=f"{found_noise['corner']} at {found_noise['temp']:g} C with {found_noise['cload'] * 1e12:g} pF, "

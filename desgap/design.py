@@ -5,7 +5,8 @@ from pathlib import Path
 from desgap import kit
 
 DEFAULT = Path("designs/bandgap.json")
-DEVICE_TYPES = ("pmos", "nmos", "cmim")
+DEVICE_TYPES = ("pmos", "nmos", "cmim", "rppd")
+BULKS = ("shared", "source")
 
 
 class DesignError(ValueError):
@@ -63,5 +64,9 @@ def _devices(table, path):
                 device[key] = _number(entry, where, key, whole=True)
                 if device[key] < 1:
                     raise DesignError(f"{where}: {key} must be at least 1")
+        if "bulk" in entry:
+            if entry["bulk"] not in BULKS:
+                raise DesignError(f"{where}: bulk must be one of {', '.join(BULKS)}")
+            device["bulk"] = entry["bulk"]
         devices[name] = device
     return devices

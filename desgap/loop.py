@@ -193,22 +193,23 @@ def bench_lines(devices, ports, prefix=DUT):
 
 
 def replicas(devices, moved, driver, prefix=DUT):
-    """A copy of each moved device with its gate on the driven side and its drain held by a follower.
+    """A copy of each moved device with its gate on the driven side and its drain and source held by followers.
 
     The copies load pg as the moved gates did, which a plain break would otherwise leave off. Each
-    copy's drain follows the original drain through a unity voltage source, so it sees the same bias
-    and swing and takes no current from the block.
+    copy's drain and source follow the original's through unity voltage sources, so it sees the same
+    bias and swing and takes no current from the block, also inside a stack of devices in series.
     """
     copies = []
-    lines = []
+    followers = []
     for device in devices:
         if device.name not in moved:
             continue
         drain, _, source, bulk = device.nodes
         copy = f"{prefix}.replica_{device.name.lower()}"
-        copies.append(Device(f"{device.name}_replica", device.kind, [copy, driver, source, bulk], device.rest))
-        lines.append((copy, drain))
-    return copies, lines
+        copies.append(Device(f"{device.name}_replica", device.kind, [f"{copy}_d", driver, f"{copy}_s", bulk],
+                             device.rest))
+        followers += [(f"{copy}_d", drain), (f"{copy}_s", source)]
+    return copies, followers
 
 
 def probe_deck(header, lines, driver, gates, nodeset_file=None):

@@ -28,11 +28,19 @@ CELLS = {
         ],
     ),
     "bg_startup": (
-        "VDD VSS pg",
+        "VDD VSS pg VREF tail",
         [
-            ("MS1", "s pg VDD VDD"),
-            ("MS2", "s VDD VSS VSS"),
+            ("MK", "s pg VDD VDD"),
+            ("MM", "d5 pg VDD VDD"),
+            ("MS5", "d5 d5 VSS VSS"),
+            ("MS2", "s d5 rs VSS"),
+            ("RS", "rs VSS VSS"),
+            ("CS", "s VSS"),
+            ("MKP", "kn VSS VDD VDD"),
+            ("MKS", "kn VREF VSS VSS"),
+            ("MKF", "s kn VSS VSS"),
             ("MS3", "VSS s pg VDD"),
+            ("MSB", "tail s VDD VDD"),
         ],
     ),
 }
@@ -42,7 +50,7 @@ TOP = [
     "Xamp VDD VSS tail x y pg bg_amp",
     "Xnpn x e2 e3 VSS bg_npn",
     "Xres y e2 VREF e3 VSS bg_res",
-    "Xstartup VDD VSS pg bg_startup",
+    "Xstartup VDD VSS pg VREF tail bg_startup",
 ]
 
 
@@ -63,14 +71,24 @@ def device_lines(name, terminals, device):
         card = f"{MOS_MODELS[kind]} w={_length(device['w'])} l={_length(device['l'])} ng={device.get('ng', 1)}"
     elif kind == "cmim":
         card = f"cap_cmim w={_length(device['w'])} l={_length(device['l'])}"
+    elif kind == "rppd":
+        card = f"rppd w={_length(device['w'])} l={_length(device['l'])}"
     else:
         raise ValueError(f"{name}: unknown device type {kind!r}")
+    if kind == "rppd":
+        if count != 1:
+            raise ValueError(f"{name}: a resistor is one string of units in series")
+        first, last, body = terminals.split()
+        nodes = [first] + [f"{name.lower()}_{i + 1}" for i in range(series - 1)] + [last]
+        return [f"X{name}_{i + 1} {nodes[i]} {nodes[i + 1]} {body} {card}" for i in range(series)]
     if series > 1:
         if kind not in MOS_MODELS or count != 1:
             raise ValueError(f"{name}: only a single MOS device can be a series stack")
         drain, gate, source, bulk = terminals.split()
         nodes = [drain] + [f"{name.lower()}_{i + 1}" for i in range(series - 1)] + [source]
-        return [f"X{name}_{i + 1} {nodes[i]} {gate} {nodes[i + 1]} {bulk} {card}" for i in range(series)]
+        # a stack with bulk "source" has each device in a well of its own, tied to its source
+        bulks = nodes[1:] if device.get("bulk") == "source" else [bulk] * series
+        return [f"X{name}_{i + 1} {nodes[i]} {gate} {nodes[i + 1]} {bulks[i]} {card}" for i in range(series)]
     if count == 1:
         return [f"X{name} {terminals} {card}"]
     return [f"X{name}_{i + 1} {terminals} {card}" for i in range(count)]

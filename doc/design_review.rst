@@ -34,17 +34,17 @@ Findings of the first review
      - At ff_lv, -40 C, a 10 us ramp and 10 pF, a start-up that senses vref releases near 100 nA and the pg-gated tail then charges Cc slowly, so the block settles in 53 to 54 us.
      - misses a binding row
      - The start-up releases on a copy of the branch current against a weak sink, at no less than I0/2 at every corner, and the compensation capacitor is bounded by the settling run.
-     - Not built yet (bandgap:spec:settling, desgap:fault_startup).
+     - ``desgap size`` measures the release against I0 at every corner and temperature of the settling row, with pg held by a source that falls slowly from near VDD, and reports the current that the start-up draws after release and its effect on vref (tests/test_startup.py checks the release search and the window just past each end in both orders). signoff's startup bench holds the schematic to the settling row at every corner, temperature, load and ramp (item settling/schematic). The fault entry ``startup_disabled`` (tests/faults/startup_disabled.patch) removes the start-up's outputs, and tests/test_faults.py shows that the block then stays at zero current at ss_lv and -40 C. Second review, case 3, gives the figures. The row after extraction is open (bandgap:spec:settling).
    * - 5
      - The loop probe finds no PMOS gate on pg in the hierarchical schematic, and on an extracted netlist it may take MR by its drain in either order of diffusions and so report the wrong loop.
      - misses phase_margin, or gives a false margin
      - Flatten the project's subcircuits first, and leave alone every PMOS with either diffusion on pg.
-     - Not built yet (desgap:loop_probe, bandgap:spec:phase_margin).
+     - ``desgap stb``, signoff's stb bench. tests/test_loop.py breaks the committed schematic and a flat netlist of Magic's form (tests/cases/loop/extracted.spice, with MR's pg diffusion listed as source, gates on pg__1 and pg__2 pieces, and a start-up switch with its source on a piece), checks that both orders of MR's diffusions give the same break, fails on a renamed net, and compares the margin of a two-pole loop whose gate side halves the loop gain with the hand calculation within 2 degrees. signoff holds the schematic to the row (item phase_margin/schematic); the row after extraction is open (bandgap:spec:phase_margin).
    * - 6
      - The plan's CI was about 128 core-minutes, 68 to 72 minutes on 2 cores, over the 60-minute limit.
      - blocks CI
      - A budget of 100 core-minutes, 80 us start-up runs, and tables and sizing search kept out of CI. Each issue that adds a bench times one extracted run of it.
-     - One schematic run of each bench at tt, timed through desgap.benches and desgap.spice on an 8-core development machine with four runs at once, took 9.3 s (dc), 0.8 s (ac), 0.8 s (noise) and 8.4 s (one mismatch sample of dc). The benches as they stood before the committed nodeset and the two dc sweeps from 25 C took 9.2 s, 2.4 s, 2.4 s and 9.2 s there, and at ff_hv and 125 C with 10 pF the ac and noise runs took 100 s and 97 s against 8.8 s and 9.0 s now. A whole ``.ci/run`` on a clean clone with CI=true took 23.7 core-minutes there, 8 minutes of wall time. The start-up and loop benches are not built yet (bandgap:spec:settling, bandgap:spec:phase_margin).
+     - One schematic run of each bench at tt, timed through desgap.benches and desgap.spice on an 8-core development machine with four runs at once, took 9.3 s (dc), 0.8 s (ac), 0.8 s (noise) and 8.4 s (one mismatch sample of dc) before the loop issue. The full ``signoff run`` of this issue on that machine, shared with a test run, spent 12.6 core-minutes on the dc bench (48 runs with the 40 mismatch samples), 6.7 on ac, 6.0 on noise, 6.8 on stb (48 runs, at most 17.2 s each) and 10.8 on startup (96 runs, at most 8.3 s each), counted from the times of each run's files. That whole ``signoff run`` took 10.1 minutes of wall time and 43.3 core-minutes of user time, its three faults included, so with the unit tests (5.4 minutes on one core) and the build, CI comes to about 50 core-minutes, inside the budget of 100.
    * - 7
      - The optimum R2/R1 runs from 5.90 to 6.25 where the npn13G2 and resistor corners cross, so a single drawn ratio reaches 33 ppm/C there, and a coarse unit step of 0.25 reaches 47 ppm/C.
      - risk of a missed row
@@ -68,3 +68,11 @@ Cases of the second review
      - The 40 mismatch samples run only at tt, while the optimum ratio moves from 5.90 to 6.25 between the crossing corners. A single ratio is then about 0.175 off at each crossing, about 33 ppm/C before mismatch, and with about 14 ppm/C of mismatch sigma at n = 24 roughly a third of samples at those corners would exceed 40 ppm/C while the tc and tc_mismatch rows both pass.
      - The sizing step runs its 40 fixed-seed samples at tt and at the two crossing corners, tslow_pfast and tfast_pslow, and chooses n and the ratio so that the worst sample at each of the three has margin.
      - Still open. ``desgap size`` draws its own 40 samples, from seed 100001 and so apart from signoff's, at all three corners. Its last run found no unit count that meets every budget. At tt the worst sample is 36.5, 38.0 and 33.9 ppm/C for n = 24, 32 and 48, over the sizing's budget of 30 ppm/C, and n = 64 meets that budget with 28.5 ppm/C but its noise reaches 275.4 nV/rtHz against a budget of 270 nV/rtHz. At the crossing corners the committed design, n = 48, reaches 61.6 ppm/C at tslow_pfast and 62.8 ppm/C at tfast_pslow, and n = 64 still reaches 52.5 and 56.5 ppm/C (build/bandgap/sizing.json). signoff's samples at tt give 22.9 ppm/C for the committed design. desgap:sizing and bandgap:spec:tc_mismatch in signoff/pending keep the case listed.
+   * - 2
+     - The loop had no margin. A probe of the first sized schematic, with 5 pF from o1 to VSS and input devices of 2 x 1246 um² a side, read 54 to 57 dB of loop gain, a crossover of 710 to 880 kHz and a phase margin of -8 to 0 degrees at tt, ss_lv, ff_hv and ff_lv, and the block fell into a limit cycle of 435 to 704 kHz after every supply ramp. The poles at pg, at x and y and at the mirror node d1 all sit near that crossover.
+     - The compensation capacitor is sized from the probe at every corner and temperature of the phase_margin row, for 60 degrees on the schematic. A capacitor from pg to VDD made the margin worse (-33 to -1 degrees with 10 pF to 200 pF beside 1 pF or 5 pF on o1, at tt 27 C and ff_hv 125 C), because it adds a second low pole to the one at o1. Halving the area of the branch sources, the mirror loads or the input pair each gained 6 to 11 degrees at 20 pF, at a cost in noise and offset that the budgets do not leave.
+     - ``desgap size`` searches Cc from the probe and chose 34 pF with the present start-up, with 60.3 degrees at worst (ff_lv, 125 C) on its own 24 cases. signoff's stb bench holds the schematic to the row at every corner, temperature and load (item phase_margin/schematic), and tests/test_loop.py compares the probe with a plain break whose pg carries copies of the moved gates (63.8 and 63.4 degrees, 189 kHz and 192 kHz, at tt and 27 C). The row after extraction is open (bandgap:spec:phase_margin).
+   * - 3
+     - The first start-up released at 4.3 % to 19.2 % of I0 (ss_lv at 125 C and ff_hv at -40 C), because its always-on sink of 20 narrow NMOS in series spreads threefold over the corners. With 32 pF on o1 the tail, held near that release current, charged o1 at about 0.6 uA, and the block settled in 24.7 us to 79.4 us over the 96 cases of the settling row, 24 of them above 50 us.
+     - A release that tracks I0, and a boost to the tail while the start-up is on. Two copies of a branch source at I0/24 feed the diode MS5 and the node s. MS2, three units of MS5 above the rppd string RS, sinks from s and is held near n Vt ln 3 / RS above the release, which is then PTAT over rppd as I0 is. MSB adds to the tail while s is low, because near the release the pair sees only (1 - I/I0) Vt ln 8 at its input and passes little of its tail to o1. At zero current MKF holds s low while vref is below about half a volt.
+     - Taken. ``desgap size --loop`` found the release, rising as at power-up, at 0.762 I0 (ss_lv, 125 C) to 1.070 I0 (tfast_pslow, -40 C) over the 24 corners and temperatures. The comparator has hysteresis, so where it lets go above I0 it stays off as the loop brings the current back, and in the closed loop MS3 carries at most 0.019 nA at I0. The start-up draws at most 0.87 uA after release (ff_hv, 125 C), vref at tt and 27 C moves by less than 0.1 uV without it, and the sizing's settling runs at four corners reached 17.1 us at worst (tt, -40 C, 10 pF, 10 us ramp). The first try, a kick of tens of nA into MS5 in place of the vref detector, needed a PMOS longer than the PCell's 10 um, and drawn as 80 devices of 0.3 um by 10 um in series it left the noise bench at sf and fs at 125 C unfinished after 90 s, because gmin stepping, which has no step bound, did the work. The pull-up of the vref detector is 20 such devices, each in a well of its own, since a shared well stalled the startup bench at -40 C.

@@ -233,3 +233,39 @@ def test_garbled_sizing_report_fails(report):
 def test_history_shortens_only_a_stopped_rule():
     assert datasheet._rule("no rule helps any further: MB: source gm/ID at its bound of 3") == "no rule helps any further"
     assert datasheet._rule("MB leads with thermal noise: source gm/ID 3") == "MB leads with thermal noise: source gm/ID 3"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_settling_in_either_order(tmp_path, order):
+    lines = ["settling,ss_lv cload=10p temp=-40 tramp=10u,31.5,us,schematic",
+             "settling,ff_lv cload=1p temp=125 tramp=1u,12.0,us,schematic"][::order]
+    corner, conditions, value = datasheet.slowest_settling(values_of(tmp_path, lines))
+    assert (corner, value) == ("ss_lv", 31.5)
+    assert conditions == {"cload": "10p", "temp": "-40", "tramp": "10u"}
+
+
+def test_slowest_settling_without_the_row_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no settling row"):
+        datasheet.slowest_settling(values_of(tmp_path, ["tc,tt,12.5,ppm/C,schematic"]))
+
+
+def loop_record(first, second):
+    return {"phase_margin": {"tt 27": {"pm_deg": first}, "ff_hv 125": {"pm_deg": second}},
+            "startup": {"release": {
+                f"{c} {t}": {"ratio": r, "release_ua": 3.0, "i0_ua": 5.0, "startup_ua": u, "switch_ua": 0.0}
+                for (c, t, r, u) in [("ff_lv", -40, 0.7, 0.4), ("ss_lv", -40, 0.65, 0.3), ("ff_hv", 125, 0.6, 0.6),
+                                     ("tt", 27, 0.62, 0.5)]}}}
+
+
+@pytest.mark.parametrize("first, second, case", [(62.0, 58.0, ("ff_hv", 125.0)), (58.0, 62.0, ("tt", 27.0))])
+def test_worst_loop_case_in_either_order(first, second, case):
+    assert datasheet.worst_loop_case(loop_record(first, second)) == case
+
+
+def test_release_table_names_the_plan_cases_and_the_extremes():
+    rows = table_rows(datasheet.release_table(loop_record(60, 60)))
+    labels = [row[0] for row in rows]
+    assert labels[:3] == ["ff_lv,", "ss_lv,", "ff_hv,"]
+    text = datasheet.release_table(loop_record(60, 60))
+    assert "ff_hv, 125 C, least release" in text and "ff_lv, -40 C, greatest release" in text
+    assert "ff_hv, 125 C, most after release" in text

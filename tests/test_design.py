@@ -15,6 +15,7 @@ GOOD = {
     "kit": "ihp-sg13g2",
     "npn": {"units": 24},
     "resistors": {"r1_ohm": 11000, "ratio": 7.45},
+    "branch_current_ua": 5.5,
     "devices": {"MA": {"type": "pmos", "w": 7, "l": 5}},
 }
 
@@ -70,6 +71,7 @@ def test_garbled_design_fails(tmp_path, data):
         {"MA": {"type": "pmos", "w": -1, "l": 1}},
         {"MA": {"type": "pmos", "w": 1, "l": 1, "units": 0}},
         {"MA": {"type": "pmos", "w": 1}},
+        {"MA": {"type": "pmos", "w": 1, "l": 1, "series": 2, "bulk": "drain"}},
     ],
 )
 def test_garbled_devices_fail(tmp_path, devices):
@@ -77,4 +79,19 @@ def test_garbled_devices_fail(tmp_path, devices):
     if devices is None:
         del data["devices"]
     with pytest.raises(design.DesignError):
+        design.load(write(tmp_path, data))
+
+
+def test_stack_with_wells_of_its_own_loads(tmp_path):
+    devices = {"MA": {"type": "pmos", "w": 0.3, "l": 10, "series": 3, "bulk": "source"},
+               "RS": {"type": "rppd", "w": 0.5, "l": 14.25, "series": 4}}
+    values = design.load(write(tmp_path, dict(GOOD, devices=devices)))
+    assert values["devices"]["MA"]["bulk"] == "source" and values["devices"]["RS"]["type"] == "rppd"
+    assert values["i0"] == pytest.approx(5.5e-6)
+
+
+def test_design_without_branch_current_fails(tmp_path):
+    data = dict(GOOD)
+    del data["branch_current_ua"]
+    with pytest.raises(design.DesignError, match="branch_current_ua"):
         design.load(write(tmp_path, data))

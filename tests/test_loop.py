@@ -1,6 +1,5 @@
 import cmath
 import math
-import shutil
 
 import pytest
 
@@ -8,7 +7,6 @@ from desgap import kit, loop, nodeset
 
 SCHEMATIC = kit.ROOT / "netlist" / "bandgap.spice"
 EXTRACTED = kit.ROOT / "tests" / "cases" / "loop" / "extracted.spice"
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
 
 def test_schematic_is_flattened_and_broken_at_the_sources():
@@ -16,8 +14,9 @@ def test_schematic_is_flattened_and_broken_at_the_sources():
     assert ports == ["vdd", "vss", "vref"]
     broken, driver, gates, moved, kept = loop.break_loop(devices)
     assert driver == "xdut.pg" and gates == "xdut.pg_loop"
+    copies = [f"XM{copy}_{i}_xstartup" for copy in "KM" for i in range(1, 7)]
     assert sorted(moved) == sorted(["XMA_xmirror", "XMB_xmirror", "XMC_xmirror", "XMT_1_xmirror",
-                                    "XMT_2_xmirror", "XMS1_xstartup"])
+                                    "XMT_2_xmirror", *copies])
     assert kept == ["XMR_xmirror"]
     by_name = {d.name: d for d in broken}
     assert by_name["XMR_xmirror"].nodes == ["xdut.pg", "xdut.pg", "xdut.vdd", "xdut.vdd"]
@@ -178,7 +177,6 @@ RB gates 0 {rb}
 """
 
 
-@needs_ngspice
 @pytest.mark.parametrize("sign", [1, -1])
 def test_probe_on_a_two_pole_circuit_of_known_margin(tmp_path, sign):
     # The gates' resistor RB equals R2, so the loaded loop gain is half the unloaded one, and a probe
@@ -210,7 +208,6 @@ def tt_header(tmp_path, temp=27, cload="10p"):
     return loop.write_header(kit.corners()["tt"], temp, cload, tmp_path / "header.spice")
 
 
-@needs_ngspice
 def test_command_on_the_schematic(tmp_path, capsys):
     header = tt_header(tmp_path)
     status = loop.main(["--netlist", str(SCHEMATIC), "--header", str(header), "--dir", str(tmp_path)])
@@ -223,7 +220,6 @@ def test_command_on_the_schematic(tmp_path, capsys):
     assert (tmp_path / "bode.txt").is_file()
 
 
-@needs_ngspice
 def test_command_fails_on_a_renamed_net(tmp_path, capsys):
     netlist = tmp_path / "renamed.spice"
     netlist.write_text(SCHEMATIC.read_text().replace(" pg ", " pgate ").replace(" pg\n", " pgate\n"))
@@ -248,7 +244,6 @@ def test_command_with_a_missing_netlist_fails(tmp_path, capsys):
     assert "none.spice" in capsys.readouterr().err
 
 
-@needs_ngspice
 def test_probe_agrees_with_a_plain_break_at_tt(tmp_path):
     # The plain break loads pg with copies of the moved devices. Without them it read 73.0 degrees
     # against the probe's 64.3 on the committed schematic, the gates' capacitance left off pg.

@@ -8,7 +8,7 @@ import pytest
 
 from desgap import cli, kit, netlist, nodeset, noise, spec, spice
 from desgap import loop
-from desgap.sizing import block, core, stability
+from desgap.sizing import block, core, stability, startup
 
 TABLES = Path(__file__).parent / "cases" / "gmid_sizing"
 TT = kit.corners()["tt"]
@@ -71,7 +71,7 @@ class Runs:
     """
 
     def __init__(self, monkeypatch, noise_nv=(250.0,), tc=None, supply=None, mismatch=None, reverse=False,
-                 psrr=None, margin=lambda pf: 90.0 - 900.0 / pf, offsets=None):
+                 psrr=None, margin=lambda pf: 90.0 - 900.0 / pf, offsets=None, settle=None, release=None):
         names = list(kit.corners())
         self.noise_nv = list(noise_nv)
         self.tc = dict.fromkeys(names, 10.0) | (tc or {"ss_lv": 20.0})
@@ -79,6 +79,8 @@ class Runs:
         self.mismatch = mismatch or {24: 20.0}
         self.corners = names[::-1] if reverse else names
         self.psrr = dict.fromkeys(names, 70.0) | (psrr or {})
+        self.settle = settle or {}
+        self.release_ratio = release or {}
         self.margin = margin
         self.offsets = offsets or {("ff_hv", 125): 0.0}
         self.probed = []
@@ -93,6 +95,8 @@ class Runs:
         monkeypatch.setattr(core, "monte_carlo", self.monte_carlo)
         monkeypatch.setattr(core, "bench_figures", self.bench_figures)
         monkeypatch.setattr(stability, "phase_margins", self.phase_margins)
+        monkeypatch.setattr(startup, "measure", self.release)
+        monkeypatch.setattr(startup, "vref_shift", lambda text, corner, folder, nodeset_file=None: 1e-9)
         # whole rppd units draw the ratio in steps of about 0.02
         monkeypatch.setattr(block.resistor_array, "plan", lambda r1, ratio: SimpleNamespace(ratio=round(ratio, 2)))
 
@@ -117,9 +121,19 @@ class Runs:
         return {name: {"tc_ppm": [self.tc[name]], "idd_ua": [self.supply[name]]} for name in self.corners}
 
     def bench_figures(self, simulator, bench, text, corners, conditions, tag, nodeset=None):
+        if bench == "startup":
+            return {(name, tuple(c.items())): {"settle_us": self.settle.get(name, 15.0)} for name in corners
+                    for c in conditions}
         self.given.append((text, nodeset))
         assert bench == "ac"
         return {(name, tuple(c.items())): {"psrr_db": self.psrr[name]} for name in self.corners for c in conditions}
+
+    def release(self, text, corners, temps, folder, nodeset_file=None, jobs=None):
+        # the release is 0.7 I0, 0.05 higher at -40 C and lower at 125 C, except where `release` says
+        self.given.append((text, nodeset_file))
+        return {(name, temp): {"ratio": self.release_ratio.get((name, temp), 0.7 + (0.05 if temp < 0 else -0.05 if temp > 100 else 0.0)),
+                               "startup_ua": 0.5, "switch_ua": 0.0, "release_ua": 3.0, "i0_ua": 5.0, "vref": 1.04}
+                for name in self.corners for temp in temps}
 
     def phase_margins(self, text, corners, temps, folder, nodeset_file=None, jobs=None, cases=None):
         self.given.append((text, nodeset_file))
@@ -305,3 +319,43 @@ def test_case_outside_the_search_joins_it(tmp_path, monkeypatch):
     assert record["search_cases"] == ["sf 27", "ff_lv -40", "ss_lv 125", "tt 27", "ff_hv 125"]
     assert min(m["pm_deg"] for m in record["phase_margin"].values()) >= 60.0
     assert len(runs.probed[0]) == 24 and all(len(p) in (4, 5, 24) for p in runs.probed)
+
+
+@pytest.mark.parametrize("settle, fails", [(40.0, False), (40.01, True)])
+def test_settling_budget_just_past(tmp_path, monkeypatch, settle, fails):
+    Runs(monkeypatch, settle={"ss_lv": settle, "tt": 20.0}, mismatch={n: 20.0 for n in block.UNITS})
+    if fails:
+        with pytest.raises(core.SizingError, match=r"settling 40\.01 us at ss_lv"):
+            sizer(tmp_path).run({"i0": 5e-6})
+    else:
+        assert sizer(tmp_path).run({"i0": 5e-6})[1]["chosen_units"] == 24
+
+
+@pytest.mark.parametrize("ratio, fails", [(0.556, False), (0.555, True)])
+def test_start_up_release_just_past(tmp_path, monkeypatch, ratio, fails):
+    Runs(monkeypatch, release={("ss_lv", 125): ratio}, mismatch={n: 20.0 for n in block.UNITS})
+    if fails:
+        with pytest.raises(core.SizingError, match=r"start-up release at 0\.555 I0 at ss_lv 125 C"):
+            sizer(tmp_path).run({"i0": 5e-6})
+    else:
+        assert sizer(tmp_path).run({"i0": 5e-6})[1]["chosen_units"] == 24
+
+
+def test_loop_stage_continues_the_committed_candidate(tmp_path, monkeypatch):
+    Runs(monkeypatch, mismatch={24: 31.0, 32: 25.0})
+    sizing = sizer(tmp_path)
+    values, report = sizing.run({"i0": 5e-6})
+    old = report["candidates"][1]["netlist_digest"]
+    committed = block.amplifier.with_compensation(values, 5.0)
+    again, renewed = sizer(tmp_path).resize_loop(committed, json.loads(json.dumps(report, default=str)))
+    candidate = renewed["candidates"][1]
+    assert candidate["loop"]["compensation_pf"] == 30.0
+    assert candidate["netlist_digest"] == netlist.digest(again) == old
+    assert renewed["candidates"][0]["netlist_digest"] == report["candidates"][0]["netlist_digest"]
+
+
+def test_loop_stage_without_the_committed_candidate_fails(tmp_path, monkeypatch):
+    Runs(monkeypatch, mismatch={24: 31.0, 32: 25.0})
+    values, report = sizer(tmp_path).run({"i0": 5e-6})
+    with pytest.raises(core.SizingError, match="no candidate of the sizing report has n = 32"):
+        sizer(tmp_path).resize_loop(dict(values, ratio=values["ratio"] + 0.01), report)

@@ -14,10 +14,11 @@ def test_amplifier_from_fixture_tables():
     devices, points, room = amplifier.size(TABLES, 5e-6)
     assert points["source"].gm_id == pytest.approx(4.0)
     assert points["pair"].gm_id == pytest.approx(20.0)
-    # branch sources, MR, the tail units and the start-up copy are one unit
+    # branch sources, MR and the tail units are one unit, and the start-up's copies a quarter of it in series
     unit = devices["MA"]
-    for name in ("MB", "MC", "MR", "MS1"):
+    for name in ("MB", "MC", "MR"):
         assert devices[name] == unit
+    assert devices["MK"] == devices["MM"] and devices["MK"]["w"] == pytest.approx(unit["w"] / 4, abs=0.005)
     assert devices["MT"]["units"] == 2 and devices["MT"]["w"] == unit["w"]
     # the second stage carries I0 at the load's current density, so it equals a load device here
     assert devices["M2"] == devices["MN1"] == devices["MN2"]
@@ -27,6 +28,7 @@ def test_amplifier_from_fixture_tables():
     pair_area = 2 * devices["MP1"]["w"] * devices["MP1"]["l"]
     assert 500 < pair_area < 2000
     assert devices["CC"]["w"] ** 2 * amplifier.CMIM_DENSITY == pytest.approx(5e-12, rel=0.01)
+    assert devices["CC"]["w"] ** 2 * amplifier.CMIM_DENSITY >= 5e-12
 
 
 def test_second_stage_scales_with_the_tail():

@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass, replace
 
 from desgap import gmid, kit
+from desgap.sizing import startup
 
 # cap_cmim of the kit, 1.5 fF/um^2 of plate
 CMIM_DENSITY = 1.5e-15
@@ -107,9 +108,7 @@ def size(tables, i0, targets=Targets(), corner=None):
         "MN2": dict(load_device),
         "M2": dict(second_device),
         "CC": capacitor(targets.compensation_pf),
-        "MS1": dict(unit),
-        "MS2": {"type": "nmos", "w": 0.3, "l": 10.0, "series": 20},
-        "MS3": {"type": "pmos", "w": 2.0, "l": 1.0},
+        **startup.devices(unit),
     }
     points = {"source": source, "pair": pair, "load": load}
     return devices, points, room

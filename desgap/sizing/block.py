@@ -2,9 +2,9 @@ import json
 import math
 from pathlib import Path
 
-from desgap import benches, kit, netlist, nodeset, noise, spice
+from desgap import kit, netlist, nodeset, noise, spice
 from desgap.layout import resistor_array
-from desgap.sizing import amplifier, core, rules, stability
+from desgap.sizing import amplifier, core, rules, stability, startup
 
 # budgets close at this fraction of each limit, so the table's rows keep a margin
 MARGIN = 0.9
@@ -19,6 +19,11 @@ RATIO_GRID = 0.005
 # the first guess of supply current at the worst corner over I0 at tt and 27 C: PTAT to 125 C, rppd bcs
 WORST_FACTOR = 1.5
 CROSSINGS = ("tslow_pfast", "tfast_pslow")
+# the settling row is run at these corners in sizing, the slowest of the plan and the review (ff_lv,
+# -40 C) and the extremes of supply and process; signoff runs every corner
+SETTLING_CORNERS = ("ff_lv", "ss_lv", "ff_hv", "tt")
+# the settling budget keeps 10 us below the row's limit
+SETTLING_ROOM_US = 10.0
 
 
 def ratio_guess(relations, units):
@@ -90,9 +95,12 @@ class Sizer:
         self.mismatch_budget = MISMATCH_BUDGET
         # a least limit keeps its margin by the same fraction, above the limit
         self.psrr_budget = rows["psrr"].minimum / MARGIN
+        self.settling_budget = rows["settling"].maximum - SETTLING_ROOM_US
         self.report = {"budgets": {"noise_nv": self.noise_budget, "supply_ua": self.supply_budget * 1e6,
                                    "tc_ppm": self.tc_budget, "tc_mismatch_ppm": self.mismatch_budget,
-                                   "psrr_db": self.psrr_budget, "phase_margin_deg": stability.PHASE_MARGIN_TARGET}}
+                                   "psrr_db": self.psrr_budget, "phase_margin_deg": stability.PHASE_MARGIN_TARGET,
+                                   "settling_us": self.settling_budget,
+                                   "least_release_of_i0": startup.LEAST_RELEASE}}
 
     def values(self, units, i0, ratio, targets):
         dvbe = delta_vbe(self.simulator, units, i0, self.tt)
@@ -172,8 +180,35 @@ class Sizer:
                                      nodeset=self.operating_point(text))
         return core.least(figures, "psrr_db")
 
+    def release(self, values, tag):
+        text = self.text(values)
+        temps = self.spec.rows["settling"].at.get("temp", [27])
+        return startup.measure(text, self.spec.corners, temps, self.root / "release" / str(tag),
+                               self.operating_point(text), self.jobs)
+
+    def check_startup(self, values, tag):
+        """The start-up's release against I0, its current after release and its effect on vref."""
+        found = self.release(values, tag)
+        text = self.text(values)
+        shift = startup.vref_shift(text, self.tt, self.root / "release" / f"{tag}_shift", self.operating_point(text))
+        ratios = {case: f["ratio"] for case, f in found.items()}
+        least = min(ratios, key=lambda c: (ratios[c], c))
+        greatest = max(ratios, key=lambda c: (ratios[c], c))
+        self.log(f"  start-up: release {ratios[least]:.3f} I0 at {least[0]} {least[1]:g} C to "
+                 f"{ratios[greatest]:.3f} I0 at {greatest[0]} {greatest[1]:g} C")
+        return {"misses": startup.judge(found), "vref_shift_uv": shift * 1e6,
+                "release": {f"{c} {t:g}": f for (c, t), f in found.items()}}
+
+    def settling(self, values, tag):
+        text = self.text(values)
+        figures = core.bench_figures(self.simulator, "startup", text, {c: self.spec.corners[c] for c in SETTLING_CORNERS},
+                                     self.spec.rows["settling"].conditions(), f"settle_{tag}")
+        worst, case = max((f["settle_us"], case) for case, f in figures.items())
+        return worst, case, figures
+
     def size_loop(self, values, tag):
-        """The compensation capacitor from the probe, then the noise, supply and PSRR that it moves."""
+        """The compensation capacitor, then the start-up's release, the settling, noise, supply and PSRR."""
+        values = startup.with_devices(values)
         measured = {}
         pf = amplifier.compensation_pf(values["devices"]["CC"])
         margins = self.phase_margins(values, f"{tag}_{pf:.3g}pF")
@@ -202,10 +237,15 @@ class Sizer:
         else:
             raise core.SizingError(f"no capacitor holds {stability.PHASE_MARGIN_TARGET:g} degrees at every case")
         values = chosen
+        startup_record = self.check_startup(values, tag)
         found = self.noise(values, f"{tag}_loop")
         supply, supply_corner, _ = self.supply(values, f"{tag}_loop")
         psrr, (psrr_corner, psrr_condition) = self.psrr(values, tag)
+        settle, (settle_corner, settle_condition), _ = self.settling(values, tag)
         record = {
+            "startup": startup_record,
+            "settle_us": settle,
+            "settle_where": f"{settle_corner} " + " ".join(f"{k}={v}" for k, v in settle_condition),
             "compensation_pf": pf,
             "search": [measured[p] for p, _ in history],
             "search_cases": [f"{c} {t:g}" for c, t in cases],
@@ -215,6 +255,7 @@ class Sizer:
             "supply_ua": supply * 1e6, "supply_corner": supply_corner,
             "psrr_db": psrr, "psrr_where": f"{psrr_corner} " + " ".join(f"{k}={v}" for k, v in psrr_condition),
         }
+        self.log(f"  settling {settle:.1f} us at worst, at {record['settle_where']}")
         self.log(f"  Cc {pf:g} pF: noise {found['total_nv']:.1f} nV/rtHz at {found['corner']}, supply "
                  f"{supply * 1e6:.1f} uA at {supply_corner}, PSRR {psrr:.1f} dB at {record['psrr_where']}")
         return values, record
@@ -290,11 +331,17 @@ class Sizer:
             f"n = {c['units']} misses {', '.join(c['misses'])}" for c in candidates), self.report)
 
     def resize_loop(self, values, report):
-        """The loop stage alone on the committed design, continuing its candidate in `report`."""
-        digest = netlist.digest(values)
-        found = [c for c in report.get("candidates", []) if c.get("netlist_digest") == digest]
+        """The loop stage alone on the committed design, continuing its candidate in `report`.
+
+        The candidate is found by its unit count and ratio, because the netlist writer may have changed
+        the cells that this stage sizes since the report was written, and with them the digest.
+        """
+        found = [c for c in report.get("candidates", [])
+                 if c.get("units") == values["units"] and c.get("ratio") is not None
+                 and round(c["ratio"], 4) == round(values["ratio"], 4)]
         if not found:
-            raise core.SizingError("no candidate of the sizing report is the committed design")
+            raise core.SizingError(f"no candidate of the sizing report has n = {values['units']} and the ratio "
+                                   f"{values['ratio']:.4f} of the committed design")
         candidate = found[-1]
         values, candidate["loop"] = self.size_loop(values, f"{values['units']}_committed")
         candidate["netlist_digest"] = netlist.digest(values)
@@ -313,12 +360,13 @@ class Sizer:
             ("tc", candidate["worst_tc"], "ppm/C", candidate["tc_corner"], self.tc_budget),
             ("tc_mismatch", mismatch["worst"], "ppm/C", f"tt (seed {mismatch['seed']})", self.mismatch_budget),
         ]
+        above.append(("settling", loop["settle_us"], "us", loop["settle_where"], self.settling_budget))
         below = [("psrr", loop["psrr_db"], "dB", loop["psrr_where"], self.psrr_budget)]
         misses = [f"{name} {value:.2f} {unit} at {where}, {value - budget:.2f} {unit} over the budget of {budget:g} {unit}"
                   for name, value, unit, where, budget in above if not value <= budget]
         misses += [f"{name} {value:.2f} {unit} at {where}, {budget - value:.2f} {unit} under the budget of {budget:g} {unit}"
                    for name, value, unit, where, budget in below if not value >= budget]
-        return misses
+        return misses + [f"start-up {miss}" for miss in loop["startup"]["misses"]]
 
 
 def write_design(values, path, command):

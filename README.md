@@ -18,6 +18,8 @@ Only a last signoff line of SIGNOFF PASS means signed off. SIGNOFF OPEN means th
 | `desgap relations` | kit models | build/relations.json, doc/relations.rst |
 | `desgap tables` | kit models | build/gmid/, gm/ID tables of sg13_hv_nmos and sg13_hv_pmos |
 | `desgap size` | signoff/bandgap.limits.toml, build/gmid/, build/relations.json | designs/bandgap.json, build/bandgap/sizing.json |
+| `desgap size --loop` | designs/bandgap.json, build/bandgap/sizing.json | designs/bandgap.json and the committed candidate in build/bandgap/sizing.json, with a new start-up and compensation |
+| `desgap stb` | $SIGNOFF_NETLIST, $SIGNOFF_HEADER | pm_deg, gm_db and ugf_hz on standard output, and bode.txt in $SIGNOFF_DIR |
 | `desgap netlist --out DIR` | designs/bandgap.json | DIR/bandgap.spice, DIR/bg_npn.spice, DIR/bg_res.spice, and DIR/bandgap.nodeset, the block's operating point at tt and 27 C |
 | `desgap noise` | the block netlist | build/bandgap/noise.json, the contributor ranking at 10 kHz and 125 C |
 | `desgap layout --out DIR` | designs/bandgap.json | DIR/bg_npn.gds, DIR/bg_res.gds |
@@ -26,7 +28,19 @@ Only a last signoff line of SIGNOFF PASS means signed off. SIGNOFF OPEN means th
 
 `make` writes the netlists to build/netlist and copies them to netlist/, the schematics that signoff checks. signoff fails when the committed copies differ from a fresh build, so commit netlist/ and designs/bandgap.json together. The dc, ac and noise benches include netlist/bandgap.nodeset, so that each operating point starts near the block's own. `desgap size` solves the operating point of each candidate netlist and gives the benches that nodeset in place of the committed one.
 
-`desgap size` takes the first unit count whose candidate meets every budget, and writes it to designs/bandgap.json. When none does, it names each candidate's missed budgets, writes build/bandgap/sizing.json with no choice, leaves designs/bandgap.json as it was and exits non-zero, so `make` stops there. `desgap datasheet` then reports the committed design from the candidate of the same netlist.
+`desgap size` takes the first unit count whose candidate meets every budget, and writes it to designs/bandgap.json. For each candidate it sizes the compensation capacitor from the loop probe, measures the start-up's release against I0 at every corner and temperature, and then measures the settling, noise, supply current and supply rejection again. When none does, it names each candidate's missed budgets, writes build/bandgap/sizing.json with no choice, leaves designs/bandgap.json as it was and exits non-zero, so `make` stops there. `desgap datasheet` then reports the committed design from the candidate of the same netlist. `desgap size --loop` runs the start-up and compensation stage alone on the committed design and renews that candidate in the report, which keeps the core and the amplifier of the last full run.
+
+## Benches
+
+| Bench | Kind | Figures |
+|---|---|---|
+| dc | deck, benches/dc.sp | tc_ppm, idd_ua, vref at -40 C, 27 C and 125 C, vref_nom |
+| ac | deck, benches/ac.sp | psrr_db at 1 kHz |
+| noise | deck, benches/noise.sp | vn_nv at 10 kHz |
+| stb | command, `python3 -m desgap.cli stb` | pm_deg, gm_db, ugf_hz |
+| startup | deck, benches/startup.sp | settle_us, vref_end |
+
+The stb command reads the netlist that signoff gives it, flattens the project's subcircuits, moves the gate of every PMOS on pg to a node of its own (except a device with either diffusion on pg, or on a piece pg__N of an extracted net) and runs Tian's two injections between the two nodes. It names the loop's sign at DC and fails when the loop is positive there, when pg or the gates are missing, or when a run fails. The startup bench ramps VDD from 0 V with every node at 0 V and prints 80 when vref has not settled within 1 % by the end of its 80 us run or ends outside 0.9 V to 1.4 V.
 
 ## Simulation
 

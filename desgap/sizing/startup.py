@@ -27,15 +27,6 @@ SWITCH = {"type": "pmos", "w": 1.0, "l": 2.0, "ng": 1}
 BOOST = {"type": "pmos", "w": 2.0, "l": 5.0, "ng": 1}
 
 
-def devices(source):
-    """The start-up's devices for a branch source `source`, its copies on the 10 nm grid."""
-    width = round(source["w"] / COPY_DIVIDER + 1e-9, 2)
-    copy = {"type": "pmos", "w": width, "l": source["l"], "ng": 1, "series": COPY_SERIES}
-    return {"MK": dict(copy), "MM": dict(copy), "MS5": dict(SENSE), "MS2": dict(SENSE, units=SINK_UNITS),
-            "RS": dict(RESISTOR), "CS": dict(HOLD), "MKP": dict(PULL_UP), "MKS": dict(SENSE_VREF),
-            "MKF": dict(HOLD_LOW), "MS3": dict(SWITCH), "MSB": dict(BOOST)}
-
-
 # The release is taken as the current rises, as at power-up, and must reach I0 / 2 with the sizing's
 # margin. The comparator has hysteresis, so it may let go only above I0 and then stay off as the loop
 # brings the current back, which the closed loop shows: MS3 must then carry under a hundredth of I0.
@@ -51,6 +42,15 @@ TEMPERATURE_STEP = 5.0
 # The shift of vref is a few uV at most, below what reltol=1e-4 resolves, so those two points are
 # solved a hundred times tighter.
 PRECISE = ".option reltol=1e-6"
+
+
+def devices(source):
+    """The start-up's devices for a branch source `source`, its copies on the 10 nm grid."""
+    width = round(source["w"] / COPY_DIVIDER + 1e-9, 2)
+    copy = {"type": "pmos", "w": width, "l": source["l"], "ng": 1, "series": COPY_SERIES}
+    return {"MK": dict(copy), "MM": dict(copy), "MS5": dict(SENSE), "MS2": dict(SENSE, units=SINK_UNITS),
+            "RS": dict(RESISTOR), "CS": dict(HOLD), "MKP": dict(PULL_UP), "MKS": dict(SENSE_VREF),
+            "MKF": dict(HOLD_LOW), "MS3": dict(SWITCH), "MSB": dict(BOOST)}
 
 
 def with_devices(values):

@@ -179,12 +179,16 @@ def break_loop(devices, prefix=DUT):
     return result, driver, f"{prefix}.{BROKEN}", moved, kept
 
 
+def outside(net, prefix=DUT):
+    """The bench's name of a net: the cell's ports join vdd, ground and vref, other nets keep their names."""
+    return {f"{prefix}.vdd": "vdd", f"{prefix}.vss": "0", f"{prefix}.vref": "vref"}.get(net, net)
+
+
 def outside_lines(devices, ports, prefix=DUT):
     """Device lines with the cell's ports joined to the bench's vdd, ground and vref."""
-    outside = {f"{prefix}.vdd": "vdd", f"{prefix}.vss": "0", f"{prefix}.vref": "vref"}
-    if set(outside) - {f"{prefix}.{p}" for p in ports}:
+    if {"vdd", "vss", "vref"} - set(ports):
         raise LoopError(f"the cell's ports are {' '.join(ports)}, not VDD VSS VREF")
-    return [Device(d.name, d.kind, [outside.get(n, n) for n in d.nodes], d.rest).line() for d in devices]
+    return [Device(d.name, d.kind, [outside(n, prefix) for n in d.nodes], d.rest).line() for d in devices]
 
 
 def bench_lines(devices, ports, prefix=DUT):
@@ -370,8 +374,7 @@ def probe(netlist_text, header, folder, cell="bandgap", nodeset_file=None, plain
     if plain:
         copies, followers = replicas(devices, moved, driver)
         lines += outside_lines(copies, ports)
-        followers = [(copy, {"xdut.vdd": "vdd", "xdut.vss": "0", "xdut.vref": "vref"}.get(drain, drain))
-                     for copy, drain in followers]
+        followers = [(copy, outside(net)) for copy, net in followers]
         result = simulator.run("break", break_deck(header, lines, driver, gates, nodeset_file, followers))
         points = read_break(result.folder / BREAK_TABLE)
     else:

@@ -254,3 +254,10 @@ def test_probe_agrees_with_a_plain_break_at_tt(tmp_path):
     assert plain.dc_db == pytest.approx(probed.dc_db, abs=0.1)
     assert plain.ugf_hz == pytest.approx(probed.ugf_hz, rel=0.02)
     assert plain.pm_deg == pytest.approx(probed.pm_deg, abs=1.0)
+
+
+def test_cell_without_the_block_ports_fails():
+    devices, ports = loop.flatten(".subckt bandgap VDD VSS OUT\nX0 OUT pg VDD VDD sg13_hv_pmos w=1u l=1u\n.ends\n",
+                                  "bandgap")
+    with pytest.raises(loop.LoopError, match="not VDD VSS VREF"):
+        loop.bench_lines(devices, ports)

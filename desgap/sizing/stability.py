@@ -58,7 +58,6 @@ def size_compensation(measure, start_pf, target=PHASE_MARGIN_TARGET, step=STEP_P
     seen = {}
 
     def margin(pf):
-        pf = round(pf / step) * step
         if pf not in seen:
             seen[pf] = measure(pf)
             if not math.isfinite(seen[pf]):

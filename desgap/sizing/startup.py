@@ -65,21 +65,20 @@ def with_devices(values):
 def _sensed(text):
     """The flat block with 0 V sources in MA's drain, MS3's drain and the start-up's supply."""
     devices, ports = loop.flatten(text, "bandgap")
-    outside = {f"{loop.DUT}.vdd": "vdd", f"{loop.DUT}.vss": "0", f"{loop.DUT}.vref": "vref"}
     lines = []
     found = set()
     for device in devices:
         nodes = list(device.nodes)
         if device.name == "XMA_xmirror":
-            lines.append(f"Vsense_branch sense_branch {outside.get(nodes[0], nodes[0])} 0")
+            lines.append(f"Vsense_branch sense_branch {loop.outside(nodes[0])} 0")
             nodes[0] = "sense_branch"
             found.add("MA")
         elif device.name == "XMS3_xstartup":
-            lines.append(f"Vsense_switch sense_switch {outside.get(nodes[0], nodes[0])} 0")
+            lines.append(f"Vsense_switch sense_switch {loop.outside(nodes[0])} 0")
             nodes[0] = "sense_switch"
             found.add("MS3")
         elif device.name.endswith("_xstartup"):
-            nodes = ["vdd_startup" if n == "xdut.vdd" else n for n in nodes]
+            nodes = ["vdd_startup" if n == f"{loop.DUT}.vdd" else n for n in nodes]
         lines += loop.outside_lines([loop.Device(device.name, device.kind, nodes, device.rest)], ports)
     missing = {"MA", "MS3"} - found
     if missing:

@@ -65,3 +65,47 @@ def deck(bench, netlist, corner, temp=None, seed=None, nodeset=None, **parameter
     header += [f".option seed={seed or 1} {options()}".rstrip(), f".temp {corner.temp if temp is None else temp}"]
     header += [f".param {name}={value}" for name, value in values.items()]
     return "\n".join([title, *header, netlist.rstrip(), body])
+
+
+def command_deck(bench, header, netlist):
+    """A deck bench as a signoff command runs it: signoff's header and cells, then the bench."""
+    path = FOLDER / f"{bench}.sp"
+    if not path.is_file():
+        raise BenchError(f"{path}: no such bench")
+    title, _, body = path.read_text().partition("\n")
+    body = body.replace("$ROOT", str(kit.ROOT))
+    return "\n".join([title, f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}", body])
+
+
+def main(argv=None):
+    """Run a deck bench for signoff as a command, so that a run which fails away from 27 C is run
+    again from the operating point carried to its temperature, and print its figures."""
+    import argparse
+    import os
+    import sys
+
+    from desgap import carry, nodeset, spice
+
+    parser = argparse.ArgumentParser(prog="desgap bench", description="a deck bench run for signoff")
+    parser.add_argument("bench")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    for name in ("netlist", "header", "dir"):
+        if not getattr(args, name):
+            print(f"desgap bench: no --{name} and no SIGNOFF_{name.upper()}", file=sys.stderr)
+            return 2
+    try:
+        deck = command_deck(args.bench, args.header, args.netlist)
+        temp = carry.temperature(Path(args.header).read_text())
+        simulator = spice.Simulator(args.dir, jobs=1, runs=3)
+        result = carry.run(simulator, args.bench, deck, nodeset.COMMITTED, temp=temp)
+    except (OSError, BenchError, spice.SpiceError) as error:
+        print(f"desgap bench: {error}", file=sys.stderr)
+        return 1
+    if result.folder.name.endswith("_carried"):
+        print(f"note: solved from the operating point carried from {carry.NODESET_TEMP:g} C to {temp:g} C")
+    for name, value in result.figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

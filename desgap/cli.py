@@ -4,33 +4,45 @@ import sys
 from pathlib import Path
 
 from desgap import design, gmid, kit, netlist, nodeset, spice
-from desgap.layout import devices, npn_array, resistor_array
+from desgap.layout import devices, mos_cells, npn_array, resistor_array
 from desgap.rules import guard_ring
 
 GENERATOR = "desgap netlist"
 
-# tap type and supply of each cell's guard ring
-RINGS = {"bg_npn": ("p", "VSS"), "bg_res": ("p", "VSS")}
+# the array cells have one ptap ring on VSS around the whole cell
+WHOLE_CELL_RING = [{"tap": "p", "net": "VSS"}]
 
 
 def cells(values):
-    """The array cells of the block: name, netlist writer and layout drawer."""
+    """The drawn cells of the block: name, netlist writer, and a drawer that gives the cell and its rings."""
     command = f"`{GENERATOR}` from designs/bandgap.json"
     npn_plan = npn_array.plan(values["units"])
     resistor_plan = resistor_array.plan(values["r1_ohm"], values["ratio"])
-    return {
+    found = {
         "bg_npn": (
             lambda: npn_array.netlist(npn_plan, command),
-            lambda layout: npn_array.draw(layout, npn_plan)[0],
+            lambda layout: (npn_array.draw(layout, npn_plan)[0], WHOLE_CELL_RING),
         ),
         "bg_res": (
             lambda: resistor_array.netlist(resistor_plan, command),
-            lambda layout: resistor_array.draw(layout, resistor_plan)[0],
+            lambda layout: (resistor_array.draw(layout, resistor_plan)[0], WHOLE_CELL_RING),
         ),
     }
+    for name in mos_cells.PLANS:
+        found[name] = (
+            lambda name=name: mos_cells.netlist_text(name, values, command),
+            lambda layout, name=name: _with_rings(*mos_cells.draw(layout, name, values)),
+        )
+    return found
+
+
+def _with_rings(cell, groups):
+    rings = [{"group": g.name, "tap": g.tap, "net": g.net, "box": [round(v, 4) for v in g.hole]} for g in groups]
+    return cell, rings
 
 
 def write_netlists(values, folder):
+    """One schematic a drawn cell, and the whole block with its nodeset."""
     folder.mkdir(parents=True, exist_ok=True)
     for name, (text, _) in cells(values).items():
         (folder / f"{name}.spice").write_text(text())
@@ -42,20 +54,40 @@ def write_netlists(values, folder):
 
 
 def write_layouts(values, folder):
+    """Each cell's GDS, and beside it the rings that the own guard ring check expects of it."""
     folder.mkdir(parents=True, exist_ok=True)
     for name, (_, draw) in cells(values).items():
         layout = devices.new_layout()
-        cell = draw(layout)
+        cell, rings = draw(layout)
         box = cell.dbbox()
         layout.write(str(folder / f"{name}.gds"))
+        (folder / f"{name}.rings.json").write_text(json.dumps(rings, indent=1) + "\n")
         print(f"wrote {folder / name}.gds, {box.width():.2f} x {box.height():.2f} um")
+
+
+def ring_expectations(name, path):
+    """The guard ring check's spellings for a cell, from the rings file that `desgap layout` wrote."""
+    try:
+        rings = json.loads(path.read_text())
+        spelled = []
+        for ring in rings:
+            if "group" in ring:
+                box = ",".join(f"{v:g}" for v in ring["box"])
+                spelled.append(f"{name}/{ring['group']}:{ring['tap']}:{ring['net']}@{box}")
+            else:
+                spelled.append(f"{name}:{ring['tap']}:{ring['net']}")
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ValueError(f"cannot read the rings of {name} from {path}: {error}") from error
+    if not spelled:
+        raise ValueError(f"{path} names no ring for {name}")
+    return spelled
 
 
 def check_rules(values, folder, reports):
     status = 0
     for name in cells(values):
-        tap, net = RINGS[name]
-        arguments = [str(folder / f"{name}.gds"), f"{name}:{tap}:{net}", "--json", str(reports / f"{name}.rings.json")]
+        expected = ring_expectations(name, folder / f"{name}.rings.json")
+        arguments = [str(folder / f"{name}.gds"), *expected, "--json", str(reports / f"{name}.rings.json")]
         status = max(status, guard_ring.main(arguments))
     return status
 
@@ -152,12 +184,17 @@ def main(argv=None):
     step.add_argument("--gds", default="build/gds")
     step.add_argument("--out", default="build/rules")
     step = steps.add_parser("stb", help="loop gain of the block broken at pg, for signoff's stb bench", add_help=False)
+    step = steps.add_parser("bench", help="a deck bench run for signoff as a command", add_help=False)
     args, rest = parser.parse_known_args(argv)
 
     if args.step == "stb":
         from desgap import loop
 
         return loop.main(rest)
+    if args.step == "bench":
+        from desgap import benches
+
+        return benches.main(rest)
     if rest:
         parser.error(f"unrecognized arguments: {' '.join(rest)}")
     if args.step == "relations":

@@ -1,8 +1,10 @@
 import csv
 import json
 import math
+import os
 import re
 import statistics
+import tomllib
 from pathlib import Path
 
 from desgap import design, spec
@@ -11,7 +13,10 @@ from desgap.sizing.rules import STOPPED
 VALUES = Path("build/signoff/bandgap/spec/values.csv")
 SIZING = Path("build/bandgap/sizing.json")
 NOISE = Path("build/bandgap/noise.json")
+REPORT = Path("build/signoff/bandgap/report.json")
+SIGNOFF = Path("signoff/bandgap.toml")
 OUT = Path("doc/bandgap.rst")
+PICTURES = Path("doc/layout")
 
 # the spellings of signoff's "where" column in values.csv: the corner alone, the corner with the
 # row's conditions, one mismatch sample, or signoff's own statistic over the samples
@@ -143,6 +148,100 @@ def _margin(row, value):
     return min(margins)
 
 
+def capacitor_text(device):
+    """The drawn capacitor in words, one cap_cmim or several equal units."""
+    units = device.get("units", 1)
+    if not isinstance(units, int) or isinstance(units, bool) or units < 1:
+        raise DatasheetError(f"a capacitor of {units!r} units")
+    size = f"{device['w']:g} um by {device['l']:g} um"
+    return f"{units} cap_cmim units of {size}" if units > 1 else f"a cap_cmim of {size}"
+
+
+def library(path=SIGNOFF):
+    """The [library] cells of the signoff configuration and the pattern of their GDS paths."""
+    try:
+        with open(path, "rb") as handle:
+            found = tomllib.load(handle).get("library", {})
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: no signoff configuration") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: not TOML ({error})") from None
+    cells, pattern = found.get("cells"), found.get("layout")
+    if not cells or not isinstance(cells, list) or not all(isinstance(cell, str) and cell for cell in cells):
+        raise DatasheetError(f"{path}: [library] names no cells")
+    if not isinstance(pattern, str) or "{cell}" not in pattern:
+        raise DatasheetError(f"{path}: [library] has no layout path with {{cell}}")
+    return cells, pattern
+
+
+def read_figures(path=REPORT):
+    report = _read_json(path, "signoff report")
+    figures = report.get("figures") if isinstance(report, dict) else None
+    if not isinstance(figures, dict):
+        raise DatasheetError(f"{path}: no figures in the signoff report")
+    return figures
+
+
+def _figure(figures, cell, name):
+    key = f"{cell}.{name}"
+    value = figures.get(key)
+    if value is None:
+        raise DatasheetError(f"{cell}: signoff's report has no {key}; run `signoff run signoff/bandgap.toml` "
+                             "on the drawn cell")
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+        raise DatasheetError(f"{cell}: {key} = {value!r} is not a figure")
+    return float(value)
+
+
+def layout_table(cells, sizes, figures):
+    """Each cell's size from its GDS beside signoff's area and wiring capacitance, in the order of `cells`."""
+    rows = []
+    for cell in cells:
+        if cell not in sizes:
+            raise DatasheetError(f"{cell}: no size from its GDS")
+        width, height = sizes[cell]
+        area, wiring = _figure(figures, cell, "area_um2"), _figure(figures, cell, "wiring_fF")
+
+        # signoff's area is the cell's box, so another area means the GDS changed after the run
+        if not math.isclose(area, width * height, rel_tol=1e-6, abs_tol=1e-3):
+            raise DatasheetError(f"{cell}: the GDS measures {width:.2f} um by {height:.2f} um, {width * height:.1f} um^2, "
+                                 f"but signoff's run found {area:.1f} um^2; run `signoff run signoff/bandgap.toml` again")
+        rows.append([cell, f"{width:.2f} x {height:.2f}", f"{area:.1f}", f"{wiring:.1f}"])
+    return table(["Cell", "Size (um)", "Area (um^2)", "Wiring (fF)"], rows)
+
+
+def layout_section(cells, pattern, figures):
+    """The table of the drawn cells and the GDS of each, found before any picture is drawn."""
+    from desgap.layout import picture
+
+    sizes, sources = {}, {}
+    for cell in cells:
+        gds = Path(pattern.format(cell=cell))
+        if not gds.is_file():
+            raise DatasheetError(f"{cell}: no layout at {gds}; run `desgap layout` first")
+        try:
+            sizes[cell] = picture.size(gds, cell)
+        except picture.PictureError as error:
+            raise DatasheetError(f"{cell}: {error}") from None
+        sources[cell] = gds
+    return layout_table(cells, sizes, figures), sources
+
+
+def layout_pictures(sources, pictures=PICTURES, document=OUT):
+    """A picture a cell rendered into `pictures`, and the image directives of `document` that show them."""
+    from desgap.layout import picture
+
+    blocks = []
+    for cell, gds in sources.items():
+        try:
+            drawn = picture.render(gds, cell, Path(pictures) / f"{cell}.png")
+        except picture.PictureError as error:
+            raise DatasheetError(f"{cell}: {error}") from None
+        target = Path(os.path.relpath(drawn, Path(document).parent)).as_posix()
+        blocks.append(f"{cell}\n{'~' * len(cell)}\n\n.. image:: {target}\n   :alt: layout of {cell}\n")
+    return "\n".join(blocks)
+
+
 def device_table(devices):
     rows = []
     for name, d in devices.items():
@@ -216,8 +315,8 @@ SATURATION = [
 
 
 PROSE = """\
-.. Generated by ``desgap datasheet`` from designs/bandgap.json, {sizing}, {noise} and signoff's
-   {values}. Edit desgap/datasheet.py, not this file.
+.. Generated by ``desgap datasheet`` from designs/bandgap.json, {sizing}, {noise}, signoff's
+   {values} and {report}, and the library's GDS. Edit desgap/datasheet.py, not this file.
 
 Bandgap reference
 =================
@@ -276,7 +375,7 @@ corner and temperature of the phase_margin row, aiming at {pm_target:g} degrees 
 
 {compensation}
 
-Cc is {cc_pf:.1f} pF, a cap_cmim of {cc_side:g} um by {cc_side:g} um, the price of the margin in area.
+Cc is {cc_pf:.1f} pF, {cc_drawn}, the price of the margin in area.
 The capacitor carries no DC and so leaves the supply current unchanged. The worst output noise at
 10 kHz is {noise_after:.1f} nV/rtHz, against {noise_before:.1f} nV/rtHz in the sizing's last noise step
 with 5 pF. The supply rejection at 1 kHz is {psrr:.1f} dB at worst ({psrr_where}), about what it was
@@ -314,12 +413,26 @@ from the startup bench run again by ``desgap datasheet`` (build/bandgap/datashee
 
 {waveform}
 
+Layout
+------
+
+``desgap layout`` draws the cells of the library below into build/gds. The size is the bounding box of
+each cell in its GDS. The area and the wiring capacitance are the figures that
+``signoff run signoff/bandgap.toml`` found in the LVS and the extraction of each cell ({report}).
+
+{layout}
+
+Each picture shows every level of the cell's hierarchy in {colours}, drawn from its GDS by
+``desgap datasheet``.
+
+{pictures}
+
 Specification
 -------------
 
 Each row at each corner, the worst value over the row's conditions, from ``signoff run signoff/bandgap.toml``
 on the {netlist} netlist. The mismatch row gives the worst of its 40 samples at tt, and the vref_sigma
-row gives the sample sigma of vref at 27 C that signoff computes over the same samples. The block has no
+row gives the sample sigma of vref at 27 C that signoff computes over the same samples. The top cell has no
 layout yet, so no row is signed off, and signoff/pending lists every open row with its reason.
 
 {corners}
@@ -493,15 +606,19 @@ def choice(chosen, taken):
     )
 
 
-def write(out=OUT, values_path=VALUES, sizing_path=SIZING, noise_path=NOISE, simulator=None):
+def write(out=OUT, values_path=VALUES, sizing_path=SIZING, noise_path=NOISE, report_path=REPORT, pictures=PICTURES,
+          simulator=None):
     from desgap import netlist as netlist_writer
     from desgap import spice
+    from desgap.layout import picture
 
     specification = spec.load()
     values = design.load()
     sizing = _read_json(sizing_path, "sizing report")
     found_noise = _read_json(noise_path, "noise ranking")
     measured = read_values(values_path)
+    cells, pattern = library()
+    layout, sources = layout_section(cells, pattern, read_figures(report_path))
     netlists = sorted({n for rows in measured.values() for _, _, _, n in rows})
     simulator = simulator or spice.Simulator("build/bandgap/datasheet", jobs=1, runs=2)
     point = operating_point(netlist_writer.block(values, "`desgap datasheet`"), simulator)
@@ -549,10 +666,12 @@ def write(out=OUT, values_path=VALUES, sizing_path=SIZING, noise_path=NOISE, sim
     slow_corner, slow_conditions, slow_us = slowest_settling(measured)
     samples, waveform_us = waveform(block_text, slow_corner, dict(slow_conditions), simulator)
     cc_pf = amplifier.compensation_pf(values["devices"]["CC"])
+    pictured = layout_pictures(sources, pictures, out)
+    colours = "the kit's layer colours" if picture.layer_properties() else "KLayout's default layer colours"
     text = PROSE.format(
         pm_target=stability.PHASE_MARGIN_TARGET,
         extraction=stability.PHASE_MARGIN_TARGET - specification.rows["phase_margin"].minimum,
-        compensation=compensation_table(record), cc_pf=cc_pf, cc_side=values["devices"]["CC"]["w"],
+        compensation=compensation_table(record), cc_pf=cc_pf, cc_drawn=capacitor_text(values["devices"]["CC"]),
         noise_before=chosen["noise_steps"][-1]["noise_nv"], noise_after=record["noise_nv"],
         psrr=record["psrr_db"], psrr_where=record["psrr_where"], bode=bode_table(runs),
         release=release_table(record),
@@ -566,7 +685,7 @@ def write(out=OUT, values_path=VALUES, sizing_path=SIZING, noise_path=NOISE, sim
         ranking=noise_table(found_noise), netlist=" and ".join(netlists),
         corners=corner_table(measured, specification), history=history, candidates=candidates,
         open_items=open_items(sizing["candidates"], chosen, specification.rows["tc_mismatch"].maximum),
-        choice=choice(chosen, taken),
+        choice=choice(chosen, taken), report=report_path, layout=layout, pictures=pictured, colours=colours,
     )
     Path(out).write_text(text)
     return out

@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from desgap import benches, kit, nodeset, spice
+from desgap import benches, carry, kit, nodeset, spice
 
 NET = "pg"
 PIECE = re.compile(r"^pg__\w+$")
@@ -370,15 +370,18 @@ def probe(netlist_text, header, folder, cell="bandgap", nodeset_file=None, plain
     devices, ports = flatten(netlist_text, cell)
     devices, driver, gates, moved, kept = break_loop(devices)
     lines = bench_lines(devices, ports)
-    simulator = spice.Simulator(folder, jobs=1, runs=1)
+    simulator = spice.Simulator(folder, jobs=1, runs=3)
+    temp = carry.temperature(Path(header).read_text())
     if plain:
         copies, followers = replicas(devices, moved, driver)
         lines += outside_lines(copies, ports)
         followers = [(copy, outside(net)) for copy, net in followers]
-        result = simulator.run("break", break_deck(header, lines, driver, gates, nodeset_file, followers))
+        deck = break_deck(header, lines, driver, gates, nodeset_file, followers)
+        result = carry.run(simulator, "break", deck, nodeset_file, temp=temp)
         points = read_break(result.folder / BREAK_TABLE)
     else:
-        result = simulator.run("probe", probe_deck(header, lines, driver, gates, nodeset_file))
+        deck = probe_deck(header, lines, driver, gates, nodeset_file)
+        result = carry.run(simulator, "probe", deck, nodeset_file, temp=temp)
         points = read_probe(result.folder / TABLE)
     return margins(points), points, moved, kept
 
@@ -417,7 +420,7 @@ def main(argv=None):
     try:
         text = Path(args.netlist).read_text()
         found, points, moved, kept = probe(text, args.header, args.dir, args.cell, nodeset_file, args.plain)
-    except (OSError, LoopError, spice.SpiceError, kit.KitError) as error:
+    except (OSError, LoopError, spice.SpiceError, carry.CarryError, kit.KitError) as error:
         print(f"desgap stb: {error}", file=sys.stderr)
         return 1
     print(f"loop broken at {NET}: {len(moved)} gates moved ({' '.join(moved)}), kept {' '.join(kept) or 'none'}")

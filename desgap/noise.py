@@ -5,10 +5,12 @@ import os
 import re
 import sys
 from collections import defaultdict
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from desgap import benches, kit, spice
+from desgap import benches, carry, kit, spice
+from desgap.nodeset import COMMITTED
 
 FREQUENCY = 1e4
 TOP = "bandgap"
@@ -351,8 +353,8 @@ def analyse(netlist, corner, temp, cload, root="build/bandgap/noise", simulator=
     corner = corner_of(corner)
     temp = float(temp)
     cells = hierarchy(text)
-    simulator = simulator or spice.Simulator(root, jobs=1, runs=1)
-    result = simulator.run(run_name(corner, temp, cload), deck(text, corner, temp, cload))
+    simulator = simulator or spice.Simulator(root, jobs=1, runs=2)
+    result = carry.run(simulator, run_name(corner, temp, cload), deck(text, corner, temp, cload), COMMITTED)
     return report(read_spectrum(result.folder / SPECTRUM), cells, corner, temp, cload)
 
 
@@ -367,9 +369,12 @@ def worst(netlist, temp=WORST_TEMP, loads=LOADS, root="build/bandgap/noise", job
     for corner in kit.corners().values():
         for cload in loads:
             cases[run_name(corner, temp, cload)] = (corner, cload)
-    simulator = spice.Simulator(root, jobs=jobs or os.cpu_count(), runs=len(cases))
+    simulator = spice.Simulator(root, jobs=jobs or os.cpu_count(), runs=2 * len(cases))
     decks = {name: deck(text, corner, temp, cload, nodeset) for name, (corner, cload) in cases.items()}
-    results = simulator.run_all(decks)
+    held = Path(nodeset or COMMITTED).resolve()
+    with ThreadPoolExecutor(max_workers=simulator.jobs) as pool:
+        futures = {name: pool.submit(carry.run, simulator, name, text_, held) for name, text_ in decks.items()}
+        results = {name: future.result() for name, future in futures.items()}
     reports = [
         report(read_spectrum(results[name].folder / SPECTRUM), cells, corner, temp, cload)
         for name, (corner, cload) in cases.items()

@@ -18,8 +18,8 @@ Findings of the first review
    * - 1
      - A 5 x 5 npn13G2 array with its outer ptap ring removed passes the kit's LU.b, because every npn13G2 PCell draws its own substrate tie within 3 um of its N+ areas. A fault that drops the ring could never fail the kit's check.
      - blocks the faults check
-     - The project's own guard ring check confirms a closed, contacted ring of the right tap type around each array, tied by metal to its supply, and names the cell whose ring is missing.
-     - The signoff fault entry ``guard_ring_removed`` (tests/faults/npn_ring_removed.patch) and tests/test_guard_ring.py.
+     - The project's own guard ring check confirms a closed, contacted ring of the right tap type around each array and each MOS group, tied by metal to its supply, and names the cell and group whose ring is missing or on the wrong net.
+     - The signoff fault entries ``guard_ring_removed`` (tests/faults/npn_ring_removed.patch) and ``mos_ntap_rings_removed`` (tests/faults/mos_ntap_rings_removed.patch), tests/test_guard_ring.py, and the drawn cells' removed ring, 0.1 um gap and ring tied to VSS in tests/test_mos_cells.py.
    * - 2
      - With Q1:Q2:Q3 = 1:8:1 units, 22 to 27 of 40 mismatch samples at tt exceed 40 ppm/C, because the kit draws a 10 % sigma of emitter area for each npn13G2 instance. 16:128:16 units pass with the worst sample at 37 ppm/C.
      - misses a binding row
@@ -71,8 +71,8 @@ Cases of the second review
    * - 2
      - The loop had no margin. A probe of the first sized schematic, with 5 pF from o1 to VSS and input devices of 2 x 1246 um² a side, read 54 to 57 dB of loop gain, a crossover of 710 to 880 kHz and a phase margin of -8 to 0 degrees at tt, ss_lv, ff_hv and ff_lv, and the block fell into a limit cycle of 435 to 704 kHz after every supply ramp. The poles at pg, at x and y and at the mirror node d1 all sit near that crossover.
      - The compensation capacitor is sized from the probe at every corner and temperature of the phase_margin row, for 60 degrees on the schematic. A capacitor from pg to VDD made the margin worse (-33 to -1 degrees with 10 pF to 200 pF beside 1 pF or 5 pF on o1, at tt 27 C and ff_hv 125 C), because it adds a second low pole to the one at o1. Halving the area of the branch sources, the mirror loads or the input pair each gained 6 to 11 degrees at 20 pF, at a cost in noise and offset that the budgets do not leave.
-     - ``desgap size`` searches Cc from the probe and chose 34 pF with the present start-up, with 60.3 degrees at worst (ff_lv, 125 C) on its own 24 cases. signoff's stb bench holds the schematic to the row at every corner, temperature and load (item phase_margin/schematic), and tests/test_loop.py compares the probe with a plain break whose pg carries copies of the moved gates (63.8 and 63.4 degrees, 189 kHz and 192 kHz, at tt and 27 C). The row after extraction is open (bandgap:spec:phase_margin).
+     - ``desgap size`` searches Cc from the probe and chose 34 pF with the present start-up, with 60.4 degrees at worst (ff_lv, 125 C) on its own 24 cases. signoff's stb bench holds the schematic to the row at every corner, temperature and load (item phase_margin/schematic), and tests/test_loop.py compares the probe with a plain break whose pg carries copies of the moved gates (63.8 and 63.4 degrees, 189 kHz and 192 kHz, at tt and 27 C). The row after extraction is open (bandgap:spec:phase_margin).
    * - 3
      - The first start-up released at 4.3 % to 19.2 % of I0 (ss_lv at 125 C and ff_hv at -40 C), because its always-on sink of 20 narrow NMOS in series spreads threefold over the corners. With 32 pF on o1 the tail, held near that release current, charged o1 at about 0.6 uA, and the block settled in 24.7 us to 79.4 us over the 96 cases of the settling row, 24 of them above 50 us.
      - A release that tracks I0, and a boost to the tail while the start-up is on. Two copies of a branch source at I0/24 feed the diode MS5 and the node s. MS2, three units of MS5 above the rppd string RS, sinks from s and is held near n Vt ln 3 / RS above the release, which is then PTAT over rppd as I0 is. MSB adds to the tail while s is low, because near the release the pair sees only (1 - I/I0) Vt ln 8 at its input and passes little of its tail to o1. At zero current MKF holds s low while vref is below about half a volt.
-     - Taken. ``desgap size --loop`` found the release, rising as at power-up, at 0.762 I0 (ss_lv, 125 C) to 1.070 I0 (tfast_pslow, -40 C) over the 24 corners and temperatures. The comparator has hysteresis, so where it lets go above I0 it stays off as the loop brings the current back, and in the closed loop MS3 carries at most 0.019 nA at I0. The start-up draws at most 0.87 uA after release (ff_hv, 125 C), vref at tt and 27 C moves by less than 0.1 uV without it, and the sizing's settling runs at four corners reached 17.1 us at worst (tt, -40 C, 10 pF, 10 us ramp). The first try, a kick of tens of nA into MS5 in place of the vref detector, needed a PMOS longer than the PCell's 10 um, and drawn as 80 devices of 0.3 um by 10 um in series it left the noise bench at sf and fs at 125 C unfinished after 90 s, because gmin stepping, which has no step bound, did the work. The pull-up of the vref detector is 20 such devices, each in a well of its own, since a shared well stalled the startup bench at -40 C.
+     - Taken. ``desgap size --loop`` found the release, rising as at power-up, at 0.767 I0 (ss_lv, 125 C) to 1.082 I0 (tfast_pslow, -40 C) over the 24 corners and temperatures. The comparator has hysteresis, so where it lets go above I0 it stays off as the loop brings the current back, and in the closed loop MS3 carries at most 0.019 nA at I0. The start-up draws at most 0.86 uA after release (ff_hv, 125 C), vref at tt and 27 C moves by less than 0.1 uV without it, and the sizing's settling runs at four corners reached 17.3 us at worst (tt, -40 C, 10 pF, 10 us ramp). The first try, a kick of tens of nA into MS5 in place of the vref detector, needed a PMOS longer than the PCell's 10 um, and drawn as 80 devices of 0.3 um by 10 um in series it left the noise bench at sf and fs at 125 C unfinished after 90 s, because gmin stepping, which has no step bound, did the work. The pull-up of the vref detector is 20 such devices, each in a well of its own, since a shared well stalled the startup bench at -40 C.

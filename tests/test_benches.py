@@ -142,3 +142,35 @@ def test_startup_bench_without_the_cell_fails(tmp_path):
     deck = benches.deck("startup", "* no cells\n", kit.corners()["tt"], cload="10p", tramp="10u")
     with pytest.raises(spice.SpiceError):
         spice.Simulator(tmp_path, jobs=1, runs=1).run("startup", deck, expect=["settle_us"])
+
+
+# deck benches run as signoff commands
+
+
+def test_command_deck_takes_signoffs_header_and_cells(tmp_path):
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    text = benches.command_deck("ac", header, cells)
+    lines = text.splitlines()
+    assert lines[1] == f".include {header.resolve()}" and lines[2] == f".include {cells.resolve()}"
+    assert f".include {kit.ROOT}/netlist/bandgap.nodeset" in text
+    assert "$ROOT" not in text
+
+
+def test_command_deck_of_a_missing_bench_fails(tmp_path):
+    with pytest.raises(benches.BenchError, match="no such bench"):
+        benches.command_deck("nokit", tmp_path / "h", tmp_path / "c")
+
+
+def test_bench_command_without_signoffs_files_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert benches.main(["ac"]) == 2
+    assert "no --netlist" in capsys.readouterr().err
+
+
+def test_bench_command_with_a_header_without_temperature_fails(tmp_path, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text("* no temperature\n")
+    code = benches.main(["ac", "--netlist", str(tmp_path / "cells.spice"), "--header", str(header), "--dir", str(tmp_path)])
+    assert code == 1
+    assert ".temp" in capsys.readouterr().err

@@ -269,3 +269,155 @@ def test_release_table_names_the_plan_cases_and_the_extremes():
     text = datasheet.release_table(loop_record(60, 60))
     assert "ff_hv, 125 C, least release" in text and "ff_lv, -40 C, greatest release" in text
     assert "ff_hv, 125 C, most after release" in text
+
+
+@pytest.mark.parametrize("device, text", [
+    ({"type": "cmim", "w": 150.6, "l": 150.6}, "a cap_cmim of 150.6 um by 150.6 um"),
+    ({"type": "cmim", "w": 67.4, "l": 67.4, "units": 1}, "a cap_cmim of 67.4 um by 67.4 um"),
+    ({"type": "cmim", "w": 67.4, "l": 67.4, "units": 5}, "5 cap_cmim units of 67.4 um by 67.4 um"),
+    ({"type": "cmim", "w": 60, "l": 70.5, "units": 2}, "2 cap_cmim units of 60 um by 70.5 um"),
+])
+def test_capacitor_text(device, text):
+    assert datasheet.capacitor_text(device) == text
+
+
+@pytest.mark.parametrize("units", [0, -2, 2.5, "5", True])
+def test_capacitor_of_garbled_units_fails(units):
+    with pytest.raises(datasheet.DatasheetError, match="units"):
+        datasheet.capacitor_text({"type": "cmim", "w": 67.4, "l": 67.4, "units": units})
+
+
+def test_committed_compensation_is_described():
+    device = datasheet.design.load()["devices"]["CC"]
+    text = datasheet.capacitor_text(device)
+    assert f"{device['w']:g} um by {device['l']:g} um" in text
+    assert text.startswith(f"{device['units']} cap_cmim units" if device.get("units", 1) > 1 else "a cap_cmim")
+
+
+# stand-ins for signoff's figures, each cell's area its box
+SIZES = {"bg_npn": (176.46, 161.48), "bg_amp": (305.6, 201.42)}
+FIGURES = {"bg_npn.area_um2": 28494.7608, "bg_npn.wiring_fF": 1389.4111,
+           "bg_amp.area_um2": 61553.952, "bg_amp.wiring_fF": 402.25, "spec.tc.schematic": 32.7789}
+
+
+def layout_rows(text):
+    return {row[0]: row for row in table_rows(text)}
+
+
+@pytest.mark.parametrize("cells", [["bg_npn", "bg_amp"], ["bg_amp", "bg_npn"]])
+def test_layout_table_in_either_order(cells):
+    text = datasheet.layout_table(cells, SIZES, FIGURES)
+    assert [row[0] for row in table_rows(text)] == cells
+    rows = layout_rows(text)
+    assert rows["bg_npn"][1:] == ["176.46", "x", "161.48", "28494.8", "1389.4"]
+    assert rows["bg_amp"][1:] == ["305.60", "x", "201.42", "61554.0", "402.2"]
+
+
+@pytest.mark.parametrize("missing", ["bg_amp.area_um2", "bg_amp.wiring_fF"])
+def test_layout_table_missing_figure_fails(missing):
+    figures = {key: value for key, value in FIGURES.items() if key != missing}
+    with pytest.raises(datasheet.DatasheetError, match=f"bg_amp: .*no {re.escape(missing)}"):
+        datasheet.layout_table(["bg_npn", "bg_amp"], SIZES, figures)
+
+
+@pytest.mark.parametrize("value", [None, "402 fF", float("nan"), True])
+def test_layout_table_garbled_figure_fails(value):
+    with pytest.raises(datasheet.DatasheetError, match="bg_amp"):
+        datasheet.layout_table(["bg_amp"], SIZES, dict(FIGURES, **{"bg_amp.wiring_fF": value}))
+
+
+def test_layout_table_cell_without_size_fails():
+    with pytest.raises(datasheet.DatasheetError, match="bg_res: no size"):
+        datasheet.layout_table(["bg_npn", "bg_res"], SIZES, FIGURES)
+
+
+@pytest.mark.parametrize("area", [28494.7608 * 1.01, 28494.7608 * 0.99])
+def test_layout_table_area_of_another_gds_fails(area):
+    with pytest.raises(datasheet.DatasheetError, match="bg_npn: the GDS measures"):
+        datasheet.layout_table(["bg_npn"], SIZES, dict(FIGURES, **{"bg_npn.area_um2": area}))
+
+
+def test_read_figures(tmp_path):
+    (tmp_path / "report.json").write_text('{"verdict": "OPEN", "figures": {"bg_npn.area_um2": 28494.7608}}')
+    assert datasheet.read_figures(tmp_path / "report.json") == {"bg_npn.area_um2": 28494.7608}
+
+
+@pytest.mark.parametrize("text, message", [(None, "no signoff report"), ("{", "not JSON"),
+                                           ('{"verdict": "OPEN"}', "no figures"), ("[1, 2]", "no figures")])
+def test_garbled_report_fails(tmp_path, text, message):
+    if text is not None:
+        (tmp_path / "report.json").write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_figures(tmp_path / "report.json")
+
+
+def test_library_of_the_committed_configuration():
+    cells, pattern = datasheet.library()
+    assert "bg_npn" in cells and "bg_res" in cells
+    assert pattern.format(cell="bg_npn") == "build/gds/bg_npn.gds"
+
+
+@pytest.mark.parametrize("text", ["[library]\nlayout = \"build/gds/{cell}.gds\"\n",
+                                  "[library]\ncells = []\nlayout = \"build/gds/{cell}.gds\"\n",
+                                  "[library]\ncells = [\"bg_npn\"]\nlayout = \"build/gds/bg_npn.gds\"\n",
+                                  "[library\ncells = 1\n"])
+def test_garbled_library_fails(tmp_path, text):
+    (tmp_path / "signoff.toml").write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match="library|TOML"):
+        datasheet.library(tmp_path / "signoff.toml")
+
+
+def small_gds(path, name, width, height):
+    import klayout.db as db
+
+    layout = db.Layout()
+    cell = layout.create_cell(name)
+    cell.shapes(layout.layer(8, 0)).insert(db.DBox(0, 0, width, height))
+    layout.write(str(path / f"{name}.gds"))
+
+
+@pytest.mark.parametrize("cells", [["bg_one", "bg_two"], ["bg_two", "bg_one"]])
+def test_layout_section_renders_a_picture_a_cell(tmp_path, cells):
+    small_gds(tmp_path, "bg_one", 40.0, 20.0)
+    small_gds(tmp_path, "bg_two", 10.0, 30.0)
+    figures = {"bg_one.area_um2": 800.0, "bg_one.wiring_fF": 12.5, "bg_two.area_um2": 300.0, "bg_two.wiring_fF": 3.25}
+    text, sources = datasheet.layout_section(cells, str(tmp_path / "{cell}.gds"), figures)
+    pictures = datasheet.layout_pictures(sources, tmp_path / "doc" / "layout", tmp_path / "doc" / "bandgap.rst")
+    assert [row[0] for row in table_rows(text)] == cells
+    assert layout_rows(text)["bg_two"][1:] == ["10.00", "x", "30.00", "300.0", "3.2"]
+    images = [line.split()[-1] for line in pictures.splitlines() if line.startswith(".. image::")]
+    assert images == [f"layout/{cell}.png" for cell in cells]
+    for cell in cells:
+        assert (tmp_path / "doc" / "layout" / f"{cell}.png").stat().st_size > 0
+
+
+def test_layout_section_cell_without_gds_fails(tmp_path):
+    small_gds(tmp_path, "bg_one", 40.0, 20.0)
+    figures = {"bg_one.area_um2": 800.0, "bg_one.wiring_fF": 12.5}
+    with pytest.raises(datasheet.DatasheetError, match="bg_two: no layout at"):
+        datasheet.layout_section(["bg_one", "bg_two"], str(tmp_path / "{cell}.gds"), figures)
+
+
+def test_layout_section_gds_without_the_cell_fails(tmp_path):
+    small_gds(tmp_path, "bg_one", 40.0, 20.0)
+    (tmp_path / "bg_one.gds").rename(tmp_path / "bg_two.gds")
+    figures = {"bg_two.area_um2": 800.0, "bg_two.wiring_fF": 12.5}
+    with pytest.raises(datasheet.DatasheetError, match="bg_two: .*no cell bg_two"):
+        datasheet.layout_section(["bg_two"], str(tmp_path / "{cell}.gds"), figures)
+
+
+def test_layout_section_missing_figure_fails(tmp_path):
+    small_gds(tmp_path, "bg_one", 40.0, 20.0)
+    with pytest.raises(datasheet.DatasheetError, match="bg_one: .*no bg_one.wiring_fF"):
+        datasheet.layout_section(["bg_one"], str(tmp_path / "{cell}.gds"), {"bg_one.area_um2": 800.0})
+
+
+def test_layout_pictures_of_an_empty_cell_fail(tmp_path):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.create_cell("bg_one")
+    layout.write(str(tmp_path / "bg_one.gds"))
+    with pytest.raises(datasheet.DatasheetError, match="bg_one: .*empty"):
+        datasheet.layout_pictures({"bg_one": tmp_path / "bg_one.gds"}, tmp_path / "layout", tmp_path / "bandgap.rst")
+    assert not (tmp_path / "layout" / "bg_one.png").exists()

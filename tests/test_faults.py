@@ -88,3 +88,21 @@ def test_block_without_pull_down_stays_at_zero_current(without_startup):
     assert "XMS3 " not in text and "XMSB " not in text and "XMK_1 " in text
     settle, final = map(float, run([sys.executable, "-c", SETTLE, "ss_lv", "-40"], without_startup).split())
     assert settle == 80 and final < 0.1
+
+
+RINGS_PATCH = kit.ROOT / "tests" / "faults" / "mos_ntap_rings_removed.patch"
+
+
+def test_rings_patch_says_it_is_a_test_bug():
+    assert RINGS_PATCH.read_text().startswith("Deliberate test bug:")
+
+
+def test_mos_cells_without_ntap_rings_fail_the_own_check(tmp_path):
+    folder = copy_with(RINGS_PATCH, tmp_path)
+    run([sys.executable, "-m", "desgap.cli", "--design", "designs/bandgap.json", "layout", "--out", "build/gds"], folder)
+    completed = subprocess.run([sys.executable, "-m", "desgap.cli", "rules"], cwd=folder, capture_output=True, text=True)
+    assert completed.returncode == 1
+    for group in ("bg_mirror: group mirror", "bg_amp: group pair", "bg_startup: group copies",
+                  "bg_startup: group pull-up 20"):
+        assert f"{group}: no closed ntap ring around its devices" in completed.stdout
+    assert "bg_amp: group loads: closed ptap ring on VSS" in completed.stdout

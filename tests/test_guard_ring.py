@@ -12,7 +12,7 @@ from desgap.layout import layers as L
 from desgap.layout import npn_array, rings
 from desgap.layout.devices import box, label, new_layout, pcell, rect
 from desgap.layout.rings import draw_ring
-from desgap.rules.guard_ring import Expectation, Finding, check_guard_rings, main
+from desgap.rules.guard_ring import Expectation, Finding, Group, check_each, check_guard_rings, main, parse_expectation
 
 ROOT = Path(__file__).resolve().parent.parent
 RING_LAYERS = (L.ACTIV, L.PSD, L.NWELL, L.CONT, L.METAL1)
@@ -446,3 +446,229 @@ def test_command_rejects_bad_arguments(two_cells):
 def test_main_returns_nonzero_on_finding(two_cells, capsys):
     assert main([str(two_cells), "bg_res:p:VSS"]) == 1
     assert capsys.readouterr().out == "bg_res: no closed ptap ring around its devices\n"
+
+
+# groups of devices, each in a ring of its own
+
+def group_row(top, device, origin, count=2, **params):
+    """A row of `count` kit devices from `origin`; returns its extent."""
+    unit = pcell(top.layout(), device, **params)
+    pitch = unit.dbbox().width() + 0.5
+    x, y = origin
+    for i in range(count):
+        top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(x + i * pitch, y)))
+    return unit.dbbox().moved(db.DVector(x, y)) + unit.dbbox().moved(db.DVector(x + (count - 1) * pitch, y))
+
+
+def grouped(top, device, origin, tap, net, count=2, ring=True, joined=True):
+    """A row of devices in a ring of `tap` labelled `net`; returns (ring, box around the row)."""
+    extent = group_row(top, device, origin, count)
+    drawn = None
+    if ring:
+        drawn = ring_around(top, tap, net, extent=extent)
+        if tap == "n" and joined:
+            # the devices' well box, merged with the ring's as in the MOS cells
+            rect(top, L.NWELL, *drawn.hole)
+    return drawn, (extent.left, extent.bottom, extent.right, extent.top)
+
+
+GROUP_DEVICES = {"p": "nmosHV", "n": "pmosHV"}
+GROUP_NETS = {"p": "VSS", "n": "VDD"}
+
+
+def one_group(layout, tap, **options):
+    top = layout.create_cell("bg_amp")
+    ring, area = grouped(top, GROUP_DEVICES[tap], (0, 0), tap, GROUP_NETS[tap], **options)
+    name = "inputs" if tap == "n" else "loads"
+    return top, ring, Group("bg_amp", name, tap, GROUP_NETS[tap], area)
+
+
+@pytest.mark.parametrize("tap", ["p", "n"])
+def test_group_in_its_ring_passes(layout, tmp_path, tap):
+    _, _, group = one_group(layout, tap)
+    path = write(layout, tmp_path)
+    assert messages(path, [group]) == []
+    assert [(type(item).__name__, found) for item, found in check_each(path, [group])] == [
+        ("Group", []), ("Coverage", []),
+    ]
+
+
+@pytest.mark.parametrize("tap", ["p", "n"])
+def test_group_without_ring_fails(layout, tmp_path, tap):
+    _, _, group = one_group(layout, tap, ring=False)
+    ring = "ntap" if tap == "n" else "ptap"
+    assert messages(write(layout, tmp_path), [group]) == [
+        f"bg_amp: group {group.name}: no closed {ring} ring around its devices"
+    ]
+
+
+@pytest.mark.parametrize("tap", ["p", "n"])
+def test_group_ring_cut_by_a_narrow_gap_fails(layout, tmp_path, tap):
+    top, ring, group = one_group(layout, tap)
+    x1, y1, x2, y2 = ring.sides()["right"]
+    middle = (y1 + y2) / 2
+    cut(top, (x1 - 0.5, middle - 0.05, x2 + 0.5, middle + 0.05), [L.ACTIV, L.METAL1, L.CONT])
+    name = "ntap" if tap == "n" else "ptap"
+    assert messages(write(layout, tmp_path), [group]) == [
+        f"bg_amp: group {group.name}: no closed {name} ring around its devices (ring open)"
+    ]
+
+
+def test_group_ring_side_without_contacts_fails(layout, tmp_path):
+    top, ring, group = one_group(layout, "p")
+    drop_contacts(top, ring.sides()["left"])
+    assert messages(write(layout, tmp_path), [group]) == [
+        "bg_amp: group loads: ptap ring has no contact on its left side"
+    ]
+
+
+def test_ntap_group_tied_to_vss_fails(layout, tmp_path):
+    top = layout.create_cell("bg_amp")
+    _, area = grouped(top, "pmosHV", (0, 0), "n", "VSS")
+    assert messages(write(layout, tmp_path), [Group("bg_amp", "inputs", "n", "VDD", area)]) == [
+        "bg_amp: group inputs: ntap ring tied to VSS instead of VDD"
+    ]
+
+
+def test_pmos_well_apart_from_the_ring_well_fails(layout, tmp_path):
+    top, _, group = one_group(layout, "n", joined=False)
+    path = write(layout, tmp_path)
+    footprints = sorted(i.dbbox(layout.layer(*L.ACTIV)) + i.dbbox(layout.layer(*L.GATPOLY)) for i in top.each_inst())
+    assert messages(path, [group]) == [
+        f"bg_amp: group inputs: pmosHV at ({b.center().x:.3f}, {b.center().y:.3f}) um not in the ntap ring's NWell"
+        for b in footprints
+    ]
+
+
+def pull_ups(layout, broken):
+    """Two PMOS, each in a well and ring of its own tied to its source net; ring `broken` is tied to VSS."""
+    top = layout.create_cell("bg_startup")
+    groups = []
+    for n in (1, 2):
+        net = f"mkp_{n}"
+        _, area = grouped(top, "pmosHV", (12 * (n - 1), 0), "n", "VSS" if n == broken else net, count=1)
+        groups.append(Group("bg_startup", f"pull-up {n}", "n", net, area))
+    return top, groups
+
+
+@pytest.mark.parametrize("broken", [1, 2])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_two_groups_where_one_fails(layout, tmp_path, broken, reverse):
+    _, groups = pull_ups(layout, broken)
+    if reverse:
+        groups.reverse()
+    results = check_each(write(layout, tmp_path), groups)
+    assert [item for item, _ in results[:2]] == groups
+    expected = {
+        "pull-up 1": [], "pull-up 2": [],
+        f"pull-up {broken}": [f"bg_startup: group pull-up {broken}: ntap ring tied to VSS instead of mkp_{broken}"],
+    }
+    assert [[str(f) for f in found] for _, found in results] == [expected[g.name] for g in groups] + [[]]
+
+
+def test_pull_up_wells_merged_into_one_fail(layout, tmp_path):
+    top, groups = pull_ups(layout, broken=None)
+    # an NWell strip from one device's well to the other's
+    rect(top, L.NWELL, groups[0].box[2], 0, groups[1].box[0], 0.3)
+    assert messages(write(layout, tmp_path), groups) == [
+        "bg_startup: group pull-up 1: ntap ring's NWell also tapped on mkp_2",
+        "bg_startup: group pull-up 2: ntap ring's NWell also tapped on mkp_1",
+    ]
+
+
+@pytest.mark.parametrize("tap, box", [("n", (30, 30, 40, 40)), ("p", None)])
+def test_group_without_devices_of_its_kind_is_an_error(layout, tmp_path, tap, box):
+    top, _, inputs = one_group(layout, "n")
+    group = Group("bg_amp", "empty", tap, "VSS", box or inputs.box)
+    found = check_guard_rings(write(layout, tmp_path), [inputs, group])
+    kinds = "pmosHV" if tap == "n" else "npn13G2, rppd, nmosHV or cmim"
+    corners = ", ".join(f"{v:g}" for v in group.box)
+    assert [str(f) for f in found] == [
+        f"bg_amp: group empty: error: no {kinds} device has its centre in the box ({corners}) um"
+    ]
+    assert found[0].error
+
+
+def test_device_outside_every_group_fails(layout, tmp_path):
+    top, _, inputs = one_group(layout, "n")
+    _, area = grouped(top, "nmosHV", (0, 20), "p", "VSS")
+    loads = Group("bg_amp", "loads", "p", "VSS", (area[0], area[1], area[2], 27))
+    group_row(top, "nmosHV", (30, 0), count=1)
+    group_row(top, "pmosHV", (1, 25), count=1)
+    path = write(layout, tmp_path)
+    assert messages(path, [inputs, loads]) == [
+        "bg_amp: nmosHV at (30.565, 0.300) um is in no ptap group",
+        "bg_amp: pmosHV at (1.540, 25.150) um is in no ntap group",
+    ]
+
+    # a group of the device's kind holds it even where that group's own ring fails
+    rest = [Group("bg_amp", "rest", "p", "VSS", (20, -10, 50, 10)), Group("bg_amp", "top", "n", "VDD", (0, 24, 3, 26))]
+    coverage = check_each(path, [inputs, loads, *rest])[-1]
+    assert coverage[1] == []
+
+
+def test_duplicate_group_names_are_refused(layout, tmp_path):
+    _, _, group = one_group(layout, "p")
+    with pytest.raises(ValueError):
+        check_each(write(layout, tmp_path), [group, group])
+
+
+def test_group_parsing():
+    assert parse_expectation("bg_startup/pull-up 3:n:mkp_3@-1.5,0,4,2.25") == Group(
+        "bg_startup", "pull-up 3", "n", "mkp_3", (-1.5, 0.0, 4.0, 2.25)
+    )
+    assert parse_expectation("bg_npn:p:VSS") == Expectation("bg_npn", "p", "VSS")
+    for text in GARBLED:
+        with pytest.raises(ValueError):
+            parse_expectation(text)
+    with pytest.raises(ValueError):
+        Group("bg_amp", "loads", "p", "VSS", (0, 0, 1))
+
+
+GARBLED = [
+    "bg_amp/loads:p:VSS",
+    "bg_amp:p:VSS@0,0,1,1",
+    "bg_amp/loads:p:VSS@0,0,1",
+    "bg_amp/loads:p:VSS@0,0,1,x",
+    "bg_amp/loads:p:VSS@1,0,0,1",
+    "bg_amp/loads:p:VSS@0,0,1,nan",
+    "bg_amp/loads:q:VSS@0,0,1,1",
+    "bg_amp/:p:VSS@0,0,1,1",
+    "bg_amp/a/b:p:VSS@0,0,1,1",
+    "bg_amp/loads:p:@0,0,1,1",
+    "bg_amp/loads:p:VSS@0,0,1,1@2",
+]
+
+
+def test_command_checks_groups(layout, tmp_path):
+    top, _, inputs = one_group(layout, "n")
+    _, area = grouped(top, "nmosHV", (0, 20), "p", "VDD")
+    path = write(layout, tmp_path)
+    report = tmp_path / "rings.json"
+    corners = ",".join(f"{v:g}" for v in area)
+    inputs_corners = ",".join(f"{v:g}" for v in inputs.box)
+    result = run(path, f"bg_amp/loads:p:VSS@{corners}", f"bg_amp/inputs:n:VDD@{inputs_corners}", "--json", report)
+    assert result.returncode == 1, result.stderr
+    assert result.stdout.splitlines() == [
+        "bg_amp: group loads: ptap ring tied to VDD instead of VSS",
+        "bg_amp: group inputs: closed ntap ring on VDD",
+        "bg_amp: every device in a group of its kind",
+    ]
+    cells = json.loads(report.read_text())["cells"]
+    assert [(c.get("group"), c["passed"]) for c in cells] == [("loads", False), ("inputs", True), (None, True)]
+    assert cells[0]["box"] == [float(v) for v in corners.split(",")]
+
+
+@pytest.mark.parametrize("text", GARBLED)
+def test_command_rejects_garbled_group(two_cells, capsys, text):
+    with pytest.raises(SystemExit) as exit:
+        main([str(two_cells), text])
+    assert exit.value.code == 2
+    assert "usage:" in capsys.readouterr().err
+
+
+def test_command_rejects_garbled_group_in_a_subprocess(two_cells):
+    result = run(two_cells, "bg_npn:p:VSS", "bg_amp/loads:p:VSS@0,0,1")
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "usage:" in result.stderr

@@ -55,7 +55,7 @@ def density(text):
     return noise.rank(noise.contributions(elements, noise.hierarchy(CELLS)), total)
 
 
-def simulator(tmp_path, runs=1):
+def simulator(tmp_path, runs=2):
     return spice.Simulator(tmp_path / "runs", jobs=1, runs=runs)
 
 

@@ -194,3 +194,24 @@ def test_minimise_points_refuses_garbage():
         core.minimise_points(lambda r: r, [], 5)
     with pytest.raises(core.SizingError):
         core.minimise_points(lambda r: math.inf, [1.0, 2.0], 5)
+
+
+@pytest.mark.parametrize("pf, units", [(5.0, 1), (8.4, 1), (8.5, 2), (34.0, 5)])
+def test_compensation_capacitor_splits_under_the_largest_mim(pf, units):
+    # 8.4 pF is 5600 um^2 of plate, 8.5 pF 5667 um^2, just past the kit's 5625 um^2 a device
+    device = amplifier.capacitor(pf)
+    assert device.get("units", 1) == units
+    assert device["w"] * device["l"] <= amplifier.CMIM_LARGEST
+    assert amplifier.compensation_pf(device) >= pf
+    assert amplifier.compensation_pf(device) == pytest.approx(pf, rel=0.02)
+
+
+def test_fingers_are_drawn_on_the_grid():
+    devices = {"MA": {"type": "pmos", "w": 9.54, "l": 10.0, "ng": 1},
+               "MP1": {"type": "pmos", "w": 415.3, "l": 3.0, "ng": 42, "units": 2},
+               "CC": {"type": "cmim", "w": 10.0, "l": 10.0}}
+    drawn = amplifier.drawable(devices)
+    assert drawn["MA"] == {"type": "pmos", "w": 9.54, "l": 10.0, "ng": 2}
+    assert drawn["MP1"]["w"] == 415.38
+    assert round(drawn["MP1"]["w"] / 42, 6) == 9.89
+    assert drawn["CC"] == devices["CC"]

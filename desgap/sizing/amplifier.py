@@ -4,11 +4,17 @@ from dataclasses import dataclass, replace
 from desgap import gmid, kit
 from desgap.sizing import startup
 
-# cap_cmim of the kit, 1.5 fF/um^2 of plate
+# cap_cmim of the kit, 1.5 fF/um^2 of plate, at most 5625 um^2 a device (MIM.g)
 CMIM_DENSITY = 1.5e-15
+CMIM_LARGEST = 5625.0
 
 FINGER = 10.0
 STACK_LENGTH = 10.0
+# the layout draws fingers on the 10 nm grid, and the branch sources in two fingers each, so that
+# the mirror can interleave MA, MB, MC and MR about one centroid
+FINGER_GRID = 0.01
+MIRROR = ("MA", "MB", "MC", "MR", "MT")
+MIRROR_FINGERS = 2
 
 
 class AmplifierError(ValueError):
@@ -32,31 +38,61 @@ class Targets:
         return replace(self, **changes)
 
 
-def _fingers(width):
-    return max(1, math.ceil(width / FINGER - 1e-9))
+def _fingers(width, least=1):
+    return max(least, math.ceil(width / FINGER - 1e-9))
 
 
-def _mos(kind, width, length, units=1):
-    """A device dict of `units` equal instances, split into fingers of at most 10 um."""
+def _on_grid(width, fingers):
+    """The total width nearest to `width` whose fingers are whole steps of the drawing grid."""
+    steps = max(1, round(width / fingers / FINGER_GRID))
+    return round(steps * FINGER_GRID * fingers, 2)
+
+
+def _mos(kind, width, length, units=1, least_fingers=1):
+    """A device dict of `units` equal instances, split into fingers of at most 10 um on the grid."""
+    fingers = _fingers(width, least_fingers)
     if length > STACK_LENGTH + 1e-9:
         series = math.ceil(length / STACK_LENGTH - 1e-9)
         if units != 1:
             raise AmplifierError("a stacked device has one unit")
-        return {"type": kind, "w": round(width, 2), "l": round(length / series, 2), "ng": _fingers(width), "series": series}
-    device = {"type": kind, "w": round(width, 2), "l": round(length, 2), "ng": _fingers(width)}
+        return {"type": kind, "w": _on_grid(width, fingers), "l": round(length / series, 2), "ng": fingers,
+                "series": series}
+    device = {"type": kind, "w": _on_grid(width, fingers), "l": round(length, 2), "ng": fingers}
     if units > 1:
         device["units"] = units
     return device
 
 
+def drawable(devices):
+    """The MOS devices with the mirror's fingers and every finger on the grid, the rest unchanged."""
+    result = {}
+    for name, device in devices.items():
+        device = dict(device)
+        if device["type"] in ("pmos", "nmos"):
+            least = MIRROR_FINGERS if name in MIRROR else 1
+            device["ng"] = max(device.get("ng", 1), least)
+            device["w"] = _on_grid(device["w"], device["ng"])
+        result[name] = device
+    return result
+
+
 def capacitor(pf):
-    """A square cap_cmim of at least `pf` picofarads, its side on a 0.1 um grid."""
-    side = math.ceil(math.sqrt(pf * 1e-12 / CMIM_DENSITY) * 10 - 1e-6) / 10
-    return {"type": "cmim", "w": side, "l": side}
+    """Equal square cap_cmim units of at least `pf` picofarads together, each side on a 0.1 um grid."""
+    area = pf * 1e-12 / CMIM_DENSITY
+    units = max(1, math.ceil(area / CMIM_LARGEST - 1e-9))
+    while True:
+        side = math.ceil(math.sqrt(area / units) * 10 - 1e-6) / 10
+        if side * side <= CMIM_LARGEST:
+            break
+        units += 1
+    device = {"type": "cmim", "w": side, "l": side}
+    if units > 1:
+        device["units"] = units
+    return device
 
 
 def compensation_pf(device):
-    return device["w"] * device["l"] * CMIM_DENSITY * 1e12
+    return device["w"] * device["l"] * device.get("units", 1) * CMIM_DENSITY * 1e12
 
 
 def with_compensation(values, pf):
@@ -79,7 +115,7 @@ def size(tables, i0, targets=Targets(), corner=None):
 
     # branch sources, MR, tail and the start-up copy share one unit
     source = pmos.at(targets.source_gm_id, targets.source_length, corner.vdd - 1.1)
-    unit = _mos("pmos", source.width(i0), targets.source_length)
+    unit = _mos("pmos", source.width(i0), targets.source_length, least_fingers=MIRROR_FINGERS)
 
     # input pair, each side at I0 from a tail of tail_units sources
     side = i0 * targets.tail_units / 2

@@ -208,7 +208,7 @@ class Sizer:
 
     def size_loop(self, values, tag):
         """The compensation capacitor, then the start-up's release, the settling, noise, supply and PSRR."""
-        values = startup.with_devices(values)
+        values = startup.with_devices(dict(values, devices=amplifier.drawable(values["devices"])))
         measured = {}
         pf = amplifier.compensation_pf(values["devices"]["CC"])
         margins = self.phase_margins(values, f"{tag}_{pf:.3g}pF")

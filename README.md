@@ -20,13 +20,13 @@ Only a last signoff line of SIGNOFF PASS means signed off. SIGNOFF OPEN means th
 | `desgap size` | signoff/bandgap.limits.toml, build/gmid/, build/relations.json | designs/bandgap.json, build/bandgap/sizing.json |
 | `desgap size --loop` | designs/bandgap.json, build/bandgap/sizing.json | designs/bandgap.json and the committed candidate in build/bandgap/sizing.json, with a new start-up and compensation |
 | `desgap stb` | $SIGNOFF_NETLIST, $SIGNOFF_HEADER | pm_deg, gm_db and ugf_hz on standard output, and bode.txt in $SIGNOFF_DIR |
-| `desgap netlist --out DIR` | designs/bandgap.json | DIR/bandgap.spice, DIR/bg_npn.spice, DIR/bg_res.spice, and DIR/bandgap.nodeset, the block's operating point at tt and 27 C |
+| `desgap netlist --out DIR` | designs/bandgap.json | DIR/bandgap.spice, one schematic a drawn cell (DIR/bg_npn.spice and the others), and DIR/bandgap.nodeset, the block's operating point at tt and 27 C |
 | `desgap noise` | the block netlist | build/bandgap/noise.json, the contributor ranking at 10 kHz and 125 C |
-| `desgap layout --out DIR` | designs/bandgap.json | DIR/bg_npn.gds, DIR/bg_res.gds |
-| `desgap rules` | build/gds | build/rules, the own guard ring check of every array cell |
+| `desgap layout --out DIR` | designs/bandgap.json | DIR/CELL.gds for every drawn cell, and DIR/CELL.rings.json, the rings that the guard ring check expects |
+| `desgap rules` | build/gds | build/rules, the own guard ring check of every cell and every MOS group |
 | `desgap datasheet` | designs/bandgap.json and the reports above, signoff's spec values | doc/bandgap.rst |
 
-`make` writes the netlists to build/netlist and copies them to netlist/, the schematics that signoff checks. signoff fails when the committed copies differ from a fresh build, so commit netlist/ and designs/bandgap.json together. The dc, ac and noise benches include netlist/bandgap.nodeset, so that each operating point starts near the block's own. `desgap size` solves the operating point of each candidate netlist and gives the benches that nodeset in place of the committed one.
+`make` writes the netlists to build/netlist and copies them to netlist/, the schematics that signoff checks. signoff fails when the committed copies differ from a fresh build, so commit netlist/ and designs/bandgap.json together. The benches include netlist/bandgap.nodeset, so that each operating point starts near the block's own at 27 C. `desgap size` solves the operating point of each candidate netlist and gives the benches that nodeset in place of the committed one.
 
 `desgap size` takes the first unit count whose candidate meets every budget, and writes it to designs/bandgap.json. For each candidate it sizes the compensation capacitor from the loop probe, measures the start-up's release against I0 at every corner and temperature, and then measures the settling, noise, supply current and supply rejection again. When none does, it names each candidate's missed budgets, writes build/bandgap/sizing.json with no choice, leaves designs/bandgap.json as it was and exits non-zero, so `make` stops there. `desgap datasheet` then reports the committed design from the candidate of the same netlist. `desgap size --loop` runs the start-up and compensation stage alone on the committed design and renews that candidate in the report, which keeps the core and the amplifier of the last full run.
 
@@ -35,10 +35,12 @@ Only a last signoff line of SIGNOFF PASS means signed off. SIGNOFF OPEN means th
 | Bench | Kind | Figures |
 |---|---|---|
 | dc | deck, benches/dc.sp | tc_ppm, idd_ua, vref at -40 C, 27 C and 125 C, vref_nom |
-| ac | deck, benches/ac.sp | psrr_db at 1 kHz |
-| noise | deck, benches/noise.sp | vn_nv at 10 kHz |
+| ac | command, `python3 -m desgap.cli bench ac` with benches/ac.sp | psrr_db at 1 kHz |
+| noise | command, `python3 -m desgap.cli bench noise` with benches/noise.sp | vn_nv at 10 kHz |
 | stb | command, `python3 -m desgap.cli stb` | pm_deg, gm_db, ugf_hz |
 | startup | deck, benches/startup.sp | settle_us, vref_end |
+
+The ac and noise benches are decks that `desgap bench` runs for signoff as commands, with signoff's header and cells. Away from 27 C, `desgap bench`, the stb command and the sizing's own runs first sweep the block in temperature from the 27 C nodeset to the run's temperature, and start the run from every node of the last point of that sweep. From the 27 C nodeset alone, gmin stepping failed at -40 C at five of the eight corners once the cells were drawn, while a sweep follows the point and the first Newton iteration from its end converges. In two runs of `signoff sim signoff/bandgap.toml ac --schematic`, one from the 27 C nodeset and one carried, the cases that converged both ways gave the same psrr_db to 0.001 dB (tslow_pfast and sf at -40 C, tt at 125 C).
 
 The stb command reads the netlist that signoff gives it, flattens the project's subcircuits, moves the gate of every PMOS on pg to a node of its own (except a device with either diffusion on pg, or on a piece pg__N of an extracted net) and runs Tian's two injections between the two nodes. It names the loop's sign at DC and fails when the loop is positive there, when pg or the gates are missing, or when a run fails. The startup bench ramps VDD from 0 V with every node at 0 V and prints 80 when vref has not settled within 1 % by the end of its 80 us run or ends outside 0.9 V to 1.4 V.
 
@@ -54,5 +56,16 @@ A run fails, naming its run folder and the first bad line of its log, when ngspi
 |---|---|---|
 | bg_npn | npn13G2 units of Q1 (n), Q2 (8n) and Q3 (n) on one point-symmetric grid, with the second moments of Q1 and Q3 matched to Q2's, a ring of dummy units and a ptap guard ring | Q1, Q2, Q3 (collector and base of each device), VSS |
 | bg_res | identical straight rppd units for R1 and R2 in series and parallel strings on one centroid, the ratio drawn within 0.02, dummy units at the row ends and a ptap guard ring | r1a, r1b, r2a, r2b, VSS |
+| bg_mirror | MA, MB, MC, MR and the tail units MT in two fingers each, interleaved over two rows about one centroid, dummies at the row ends, one NWell with an ntap ring on VDD | VDD, pg, x, y, vref, tail |
+| bg_amp | the input pair as a quad over two rows (MP1 MP2 MP2 MP1 above MP2 MP1 MP1 MP2) in an NWell with an ntap ring on VDD, the loads and the second stage interleaved about one centroid with the compensation capacitor inside a ptap ring on VSS | VDD, VSS, tail, x, y, pg |
+| bg_startup | the copies MK and MM interleaved with MS3 and MSB in an NWell with an ntap ring on VDD, each pull-up device MKP in a well of its own whose ring is tied to its source, and the sense devices, RS and CS inside a ptap ring on VSS | VDD, VSS, pg, VREF, tail |
 
 designs/bandgap.json holds n, R1, R2/R1 and every device size, written by `desgap size`.
+
+## MOS cells
+
+desgap/layout/mos.py draws the three MOS cells from the cell's schematic and a placement pattern, so a layout always holds the instances, sizes and nets of its netlist. A pattern lists rows of device or instance names, and each name takes the next piece of that device. A piece is one PCell of the kit's pmosHV or nmosHV, with separate diffusions 1 um apart, so that the PCells' wells and thick oxide merge. A device splits into as many equal pieces as its fingers allow, and LVS merges the parallel pieces again. A dummy (D) copies the finger of its neighbour and has every terminal on one net, VDD in a PMOS well and VSS for NMOS, so LVS drops it.
+
+Each row has its source and drain tracks on Metal2 below it and its gate tracks above it. Metal1 risers join each diffusion and each gate head to its track with Via1. Metal3 spines left of the groups join every net that has tracks in more than one channel, and carry the ports with their labels. Each group of rows gets a ring of its tap type, tied to its net by Via1 where that net's track crosses the ring's left side.
+
+A device fails with its name when a finger is off the 10 nm grid or under 0.3 um, when its length is over the PCell's 10 um, or when its fingers do not split into the pieces asked for. The sizing draws fingers on the grid, the branch sources in two fingers, and the compensation capacitor as equal cap_cmim units of at most 5625 um^2, the kit's largest MIM device.

@@ -78,8 +78,8 @@ def command_deck(bench, header, netlist):
 
 
 def main(argv=None):
-    """Run a deck bench for signoff as a command, so that a run which fails away from 27 C is run
-    again from the operating point carried to its temperature, and print its figures."""
+    """Run a deck bench for signoff as a command, away from 27 C from the operating point carried to
+    its temperature, and print its figures."""
     import argparse
     import os
     import sys

@@ -1,5 +1,6 @@
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from desgap import spice
@@ -98,3 +99,13 @@ def run(simulator, name, deck, nodeset_file, expect=(), temp=None):
         raise CarryError(f"{name}: the deck does not include {nodeset_file} once")
     path = carried(simulator, f"{name}_sweep", deck, temp)
     return simulator.run(f"{name}_carried", deck.replace(include, f".include {path}"), expect)
+
+
+def run_all(simulator, decks, nodeset_file):
+    """Run {name: deck} in parallel as `run` does, each deck that includes `nodeset_file` carried away
+    from 27 C and the others, such as the startup bench, which starts from 0 V, run as they are."""
+    held = Path(nodeset_file).resolve()
+    with ThreadPoolExecutor(max_workers=simulator.jobs) as pool:
+        futures = {name: pool.submit(run, simulator, name, deck, held if f".include {held}" in deck else None)
+                   for name, deck in decks.items()}
+        return {name: future.result() for name, future in futures.items()}

@@ -420,7 +420,7 @@ def main(argv=None):
     try:
         text = Path(args.netlist).read_text()
         found, points, moved, kept = probe(text, args.header, args.dir, args.cell, nodeset_file, args.plain)
-    except (OSError, LoopError, spice.SpiceError, carry.CarryError, kit.KitError) as error:
+    except (OSError, LoopError, spice.SpiceError, kit.KitError) as error:
         print(f"desgap stb: {error}", file=sys.stderr)
         return 1
     print(f"loop broken at {NET}: {len(moved)} gates moved ({' '.join(moved)}), kept {' '.join(kept) or 'none'}")

@@ -5,7 +5,6 @@ import os
 import re
 import sys
 from collections import defaultdict
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -371,10 +370,7 @@ def worst(netlist, temp=WORST_TEMP, loads=LOADS, root="build/bandgap/noise", job
             cases[run_name(corner, temp, cload)] = (corner, cload)
     simulator = spice.Simulator(root, jobs=jobs or os.cpu_count(), runs=2 * len(cases))
     decks = {name: deck(text, corner, temp, cload, nodeset) for name, (corner, cload) in cases.items()}
-    held = Path(nodeset or COMMITTED).resolve()
-    with ThreadPoolExecutor(max_workers=simulator.jobs) as pool:
-        futures = {name: pool.submit(carry.run, simulator, name, text_, held) for name, text_ in decks.items()}
-        results = {name: future.result() for name, future in futures.items()}
+    results = carry.run_all(simulator, decks, nodeset or COMMITTED)
     reports = [
         report(read_spectrum(results[name].folder / SPECTRUM), cells, corner, temp, cload)
         for name, (corner, cload) in cases.items()

@@ -101,6 +101,7 @@ class Recorder:
         self.folder = folder
         self.temp = temp
         self.decks = {}
+        self.jobs = 1
 
     def run(self, name, deck, expect=()):
         self.decks[name] = deck
@@ -144,3 +145,11 @@ def test_the_carried_point_is_the_point_a_fresh_solve_finds(tmp_path):
     for node in ("va", "vb"):
         assert carried.figures[node] == pytest.approx(fresh.figures[node], abs=1e-5)
     assert fresh.figures["va"] > 0.75
+
+
+def test_decks_without_the_nodeset_run_as_they_are(tmp_path):
+    recorder = Recorder(tmp_path, 125)
+    decks = {"held": deck(tmp_path, 125), "ramp": deck(tmp_path, 125).replace(f".include {nodeset_file(tmp_path)}", "")}
+    results = carry.run_all(recorder, decks, nodeset_file(tmp_path))
+    assert sorted(recorder.decks) == ["held_carried", "held_sweep", "ramp"]
+    assert results["held"].name == "held_carried" and results["ramp"].name == "ramp"

@@ -1,6 +1,4 @@
 import math
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 from desgap import benches, carry
 from desgap.nodeset import COMMITTED as COMMITTED_NODESET
@@ -33,12 +31,7 @@ def bench_figures(simulator, bench, netlist, corners, conditions, tag, nodeset=N
             cases[(name, tuple(condition.items()))] = (f"{tag}_{name}_{label}".replace("-", "m"), corner, condition)
     decks = {run: benches.deck(bench, netlist, corner, nodeset=nodeset, **condition)
              for run, corner, condition in cases.values()}
-    # a bench that solves no operating point (the startup bench starts from 0 V) holds no nodeset
-    held = Path(nodeset or COMMITTED_NODESET).resolve()
-    with ThreadPoolExecutor(max_workers=simulator.jobs) as pool:
-        futures = {run: pool.submit(carry.run, simulator, run, deck, held if f".include {held}" in deck else None)
-                   for run, deck in decks.items()}
-        results = {run: future.result() for run, future in futures.items()}
+    results = carry.run_all(simulator, decks, nodeset or COMMITTED_NODESET)
     return {case: results[run].figures for case, (run, _, _) in cases.items()}
 
 

@@ -44,7 +44,7 @@ Findings of the first review
      - The plan's CI was about 128 core-minutes, 68 to 72 minutes on 2 cores, over the 60-minute limit.
      - blocks CI
      - A budget of 100 core-minutes, 80 us start-up runs, and tables and sizing search kept out of CI. Each issue that adds a bench times one extracted run of it.
-     - One schematic run of each bench at tt, timed through desgap.benches and desgap.spice on an 8-core development machine with four runs at once, took 9.3 s (dc), 0.8 s (ac), 0.8 s (noise) and 8.4 s (one mismatch sample of dc) before the loop issue. The full ``signoff run`` of this issue on that machine, shared with a test run, spent 12.6 core-minutes on the dc bench (48 runs with the 40 mismatch samples), 6.7 on ac, 6.0 on noise, 6.8 on stb (48 runs, at most 17.2 s each) and 10.8 on startup (96 runs, at most 8.3 s each), counted from the times of each run's files. That whole ``signoff run`` took 10.1 minutes of wall time and 43.3 core-minutes of user time, its three faults included, so with the unit tests (5.4 minutes on one core) and the build, CI comes to about 50 core-minutes, inside the budget of 100.
+     - One schematic run of each bench at tt, timed through desgap.benches and desgap.spice on an 8-core development machine with four runs at once, took 9.3 s (dc), 0.8 s (ac), 0.8 s (noise) and 8.4 s (one mismatch sample of dc) before the loop issue. The full ``signoff run`` of this issue on that machine, shared with a test run, spent 12.6 core-minutes on the dc bench (48 runs with the 40 mismatch samples), 6.7 on ac, 6.0 on noise, 6.8 on stb (48 runs, at most 17.2 s each) and 10.8 on startup (96 runs, at most 8.3 s each), counted from the times of each run's files. That whole ``signoff run`` took 10.1 minutes of wall time and 43.3 core-minutes of user time, its three faults included, so with the unit tests (5.4 minutes on one core) and the build, CI comes to about 50 core-minutes, inside the budget of 100. With the MOS cells drawn, the ac and noise benches and the probe start every run away from 27 C from the point carried by a temperature sweep, and signoff holds five cells to DRC, LVS and extraction. A whole ``signoff run`` of that design on the same machine, alone, took 9.7 minutes of wall time and 48.4 core-minutes (user and system), its four faults included, and ``.ci/run`` on a clean clone took 16.7 minutes and 57.4 core-minutes, inside the budget of 100.
    * - 7
      - The optimum R2/R1 runs from 5.90 to 6.25 where the npn13G2 and resistor corners cross, so a single drawn ratio reaches 33 ppm/C there, and a coarse unit step of 0.25 reaches 47 ppm/C.
      - risk of a missed row

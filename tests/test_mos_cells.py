@@ -90,8 +90,8 @@ def test_input_pair_shares_one_centroid(drawn):
 def test_loads_share_one_centroid(drawn):
     found = readback.read_cell(drawn["bg_amp"][1])
     loads = [d for d in found if d.kind == "nmos" and d.gate == "d1"]
-    points = {"MN1": readback.centroids([d for d in loads if "d1" in (d.drain, d.source) or "mn1_1" in (d.drain, d.source)], ["mn1_1"])["mn1_1"],
-              "MN2": readback.centroids([d for d in loads if "o1" in (d.drain, d.source) or "mn2_1" in (d.drain, d.source)], ["mn2_1"])["mn2_1"]}
+    # each series pair is the fingers on its middle node, MN1_1 and MN1_2 on mn1_1
+    points = readback.centroids(loads, ["mn1_1", "mn2_1"])
     assert readback.largest_offset(points) < 0.01
 
 

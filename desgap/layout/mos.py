@@ -2,6 +2,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from desgap import spice
 from desgap.layout import layers as L
 from desgap.layout import rings
 from desgap.layout.devices import label, pcell, rect, snap, square, um
@@ -79,10 +80,10 @@ def instances(lines):
 
 
 def microns(text):
-    text = text.strip()
-    if text.endswith("u"):
-        return float(text[:-1])
-    return float(text) * 1e6
+    try:
+        return spice.parse_number(text) * 1e6
+    except ValueError as error:
+        raise LayoutError(str(error)) from None
 
 
 @dataclass(frozen=True)

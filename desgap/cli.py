@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from desgap import design, gmid, kit, netlist, nodeset, spice
-from desgap.layout import devices, mos_cells, npn_array, resistor_array
+from desgap.layout import devices, mos_cells, npn_array, resistor_array, top
 from desgap.rules import guard_ring
 
 GENERATOR = "desgap netlist"
@@ -21,11 +21,11 @@ def cells(values):
     found = {
         "bg_npn": (
             lambda: npn_array.netlist(npn_plan, command),
-            lambda layout: (npn_array.draw(layout, npn_plan)[0], WHOLE_CELL_RING),
+            lambda layout: _whole_cell(*npn_array.draw(layout, npn_plan)[:2]),
         ),
         "bg_res": (
             lambda: resistor_array.netlist(resistor_plan, command),
-            lambda layout: (resistor_array.draw(layout, resistor_plan)[0], WHOLE_CELL_RING),
+            lambda layout: _whole_cell(*resistor_array.draw(layout, resistor_plan)[:2]),
         ),
     }
     for name in mos_cells.PLANS:
@@ -34,6 +34,10 @@ def cells(values):
             lambda layout, name=name: _with_rings(*mos_cells.draw(layout, name, values)),
         )
     return found
+
+
+def _whole_cell(cell, ring):
+    return cell, [{**WHOLE_CELL_RING[0], "outer": [round(v, 4) for v in ring.outer], "width": ring.width}]
 
 
 def _with_rings(cell, groups):
@@ -54,15 +58,27 @@ def write_netlists(values, folder):
 
 
 def write_layouts(values, folder):
-    """Each cell's GDS, and beside it the rings that the own guard ring check expects of it."""
+    """Each cell's GDS and the top cell's, and beside each the rings that the guard ring check expects."""
     folder.mkdir(parents=True, exist_ok=True)
     for name, (_, draw) in cells(values).items():
         layout = devices.new_layout()
         cell, rings = draw(layout)
-        box = cell.dbbox()
-        layout.write(str(folder / f"{name}.gds"))
-        (folder / f"{name}.rings.json").write_text(json.dumps(rings, indent=1) + "\n")
-        print(f"wrote {folder / name}.gds, {box.width():.2f} x {box.height():.2f} um")
+        _write(layout, cell, rings, folder)
+
+    # the top cell holds every cell, each checked for its own rings
+    layout = devices.new_layout()
+    drawn = {name: draw(layout) for name, (_, draw) in cells(values).items()}
+    cell, summary = top.draw(layout, drawn)
+    rings = [{"cell": name, **ring} for name, (_, found) in drawn.items() for ring in found]
+    _write(layout, cell, rings, folder)
+    (folder / f"{top.NAME}.routes.json").write_text(json.dumps(summary, indent=1) + "\n")
+
+
+def _write(layout, cell, rings, folder):
+    box = cell.dbbox()
+    layout.write(str(folder / f"{cell.name}.gds"))
+    (folder / f"{cell.name}.rings.json").write_text(json.dumps(rings, indent=1) + "\n")
+    print(f"wrote {folder / cell.name}.gds, {box.width():.2f} x {box.height():.2f} um")
 
 
 def ring_expectations(name, path):
@@ -71,11 +87,12 @@ def ring_expectations(name, path):
         rings = json.loads(path.read_text())
         spelled = []
         for ring in rings:
+            cell = ring.get("cell", name)
             if "group" in ring:
                 box = ",".join(f"{v:g}" for v in ring["box"])
-                spelled.append(f"{name}/{ring['group']}:{ring['tap']}:{ring['net']}@{box}")
+                spelled.append(f"{cell}/{ring['group']}:{ring['tap']}:{ring['net']}@{box}")
             else:
-                spelled.append(f"{name}:{ring['tap']}:{ring['net']}")
+                spelled.append(f"{cell}:{ring['tap']}:{ring['net']}")
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise ValueError(f"cannot read the rings of {name} from {path}: {error}") from error
     if not spelled:
@@ -85,7 +102,7 @@ def ring_expectations(name, path):
 
 def check_rules(values, folder, reports):
     status = 0
-    for name in cells(values):
+    for name in [*cells(values), top.NAME]:
         expected = ring_expectations(name, folder / f"{name}.rings.json")
         arguments = [str(folder / f"{name}.gds"), *expected, "--json", str(reports / f"{name}.rings.json")]
         status = max(status, guard_ring.main(arguments))

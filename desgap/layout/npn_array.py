@@ -31,8 +31,9 @@ VIA_PAD = 0.50
 VIA_Y = 1.30
 RAIL_HALF = 0.25
 
+# the buses are the cell's pins, two of the router's 0.6 um tracks apart
 BUS_WIDTH = 0.50
-BUS_PITCH = 0.90
+BUS_PITCH = 1.20
 RING_GAP = 0.50
 RING_WIDTH = 0.60
 

@@ -490,7 +490,8 @@ def draw(layout, array_plan, name="bg_res"):
     if loose:
         raise ValueError(f"dummies at {loose} are not next to a row end")
 
-    # Metal3 columns up over the ring to one Metal2 bus a port
+    # Metal3 columns up over the ring to one Metal2 bus a port, which runs out to the cell's right
+    # edge as its pin; the buses sit on the block router's 0.6 um tracks
     bus_y = {net: ring.outer[3] + BUS_GAP + TRACK_WIDTH / 2 + i * TRACK_PITCH for i, net in enumerate(PORTS)}
     for net in PORTS:
         columns = router.taps[net]
@@ -498,11 +499,10 @@ def draw(layout, array_plan, name="bg_res"):
         xs = [router.slot_x(slot) for slot in sorted(columns)]
         for slot, lowest in columns.items():
             router.wire(L.METAL3, router.slot_x(slot), lowest, router.slot_x(slot), y)
-        if len(xs) > 1:
-            router.wire(L.METAL2, xs[0], y, xs[-1], y)
-            for x in xs:
-                square(cell, L.VIA2, x, y, VIA)
-        label(cell, L.METAL3_LABEL, net, xs[0], y)
+        router.wire(L.METAL2, xs[0], y, ring.outer[2] - TRACK_WIDTH / 2, y)
+        for x in xs:
+            square(cell, L.VIA2, x, y, VIA)
+        label(cell, L.METAL2_LABEL, net, ring.outer[2] - TRACK_WIDTH / 2, y)
     label(cell, L.METAL1_LABEL, "VSS", (hole[0] + hole[2]) / 2, hole[1] - RING_WIDTH / 2)
     return cell, ring, placed
 

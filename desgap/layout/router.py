@@ -465,8 +465,8 @@ class Router:
                 _via_array(cell, spec, overlap, VIA_ENCLOSURE, VIA_ENDCAP)
 
 
-def _via_array(cell, spec, box, margin, long_margin=None):
-    """Vias filling `box`, kept `margin` inside it (`long_margin` along its length).
+def via_places(box, margin, long_margin=None):
+    """Lower-left corners (xs, ys) of vias filling `box`, kept `margin` inside it (`long_margin` along its length).
 
     An array of more than three rows and three columns takes the kit's larger array space (V2.b1 to V4.b1).
     """
@@ -485,9 +485,20 @@ def _via_array(cell, spec, box, margin, long_margin=None):
             places.append([start + n * (size + gap) for n in range(count)])
         if min(len(p) for p in places) <= 3:
             break
+    return places
+
+
+def via_count(box, margin, long_margin=None):
+    xs, ys = via_places(box, margin, long_margin)
+    return len(xs) * len(ys)
+
+
+def _via_array(cell, spec, box, margin, long_margin=None):
+    xs, ys = via_places(box, margin, long_margin)
+    size = dbu(VIA)
     layer = cell.layout().layer(*spec)
-    for x in places[0]:
-        for y in places[1]:
+    for x in xs:
+        for y in ys:
             cell.shapes(layer).insert(db.Box(x, y, x + size, y + size))
 
 

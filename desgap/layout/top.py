@@ -4,7 +4,7 @@ import klayout.db as db
 
 from desgap import netlist
 from desgap.layout import layers as L
-from desgap.layout import npn_array, resistor_array, router
+from desgap.layout import npn_array, resistance, resistor_array, router
 from desgap.layout.devices import DBU, label, um
 from desgap.layout.router import Net, Pin, Router
 
@@ -232,12 +232,14 @@ def draw(layout, drawn):
 
     # VSS straps over the array rings
     extra = []
+    stacks = {}
     for name, sides in (("bg_npn", ("left", "right")), ("bg_res", ("bottom",))):
         item = placed[name]
         ring = next(r for r in drawn[name][1] if "outer" in r)
         metal2 = db.Region(item.cell.begin_shapes_rec(layout.layer(*L.METAL2))).transformed(item.trans)
         for side in sides:
             box, pads = strap(top, _ring_side(item, ring, side), metal2)
+            stacks[name] = stacks.get(name, 0) + len(pads)
             pin = Pin("VSS", f"{name}/VSS {side} strap", "Metal4", _um(box))
             pins.setdefault("VSS", []).append(pin)
             extra.append(("Metal4", box, pin.name, "VSS"))
@@ -245,20 +247,26 @@ def draw(layout, drawn):
                 for metal in ("Metal2", "Metal3"):
                     extra.append((metal, pad, f"{pin.name} via stack", "VSS"))
 
-    # pads of the block's ports along its top edge
+    # port pads: VDD on the top edge over the channel, VSS on the bottom edge under the npn array's
+    # left strap, so its return current has the shortest way out, and VREF beside it under the channel
     block = top.bbox()
-    pad_y = block.top + um(MARGIN) // 2
-    x = block.left + um(MARGIN)
+    npn = placed["bg_npn"].box()
+    channel = (block.left + npn.left) // 2
+    places = {
+        "VDD": (channel, block.top + um(MARGIN) // 2, um(SUPPLY_PAD)),
+        "VSS": (npn.left + um(SUPPLY_PAD), block.bottom - um(MARGIN) // 2 - um(SUPPLY_PAD), um(SUPPLY_PAD)),
+        "VREF": (channel, block.bottom - um(MARGIN) // 2 - um(SIGNAL_PAD), um(SIGNAL_PAD)),
+    }
     for port in PORTS:
-        size, metal = (um(SIGNAL_PAD), "Metal3") if port == "VREF" else (um(SUPPLY_PAD), "Metal5")
-        box = db.Box(x, pad_y, x + size, pad_y + size)
+        x, y, size = places[port]
+        metal = "Metal3" if port == "VREF" else "Metal5"
+        box = db.Box(x - size // 2, y, x + size // 2, y + size)
         spec = L.METAL3 if metal == "Metal3" else METAL5
         top.shapes(layout.layer(*spec)).insert(box)
         text = L.METAL3_LABEL if metal == "Metal3" else METAL5_LABEL
         label(top, text, port, (box.left + box.right) / 2 * DBU, (box.bottom + box.top) / 2 * DBU)
         pins.setdefault(port, []).append(Pin(port, f"{NAME}/{port}", metal, _um(box)))
         extra.append((metal, box, f"{NAME}/{port} pad", port))
-        x += size + um(MARGIN)
 
     # route
     area = top.bbox().enlarged(um(MARGIN), um(MARGIN))
@@ -281,6 +289,16 @@ def draw(layout, drawn):
         )
     routes = grid.route(nets)
     grid.draw(top, routes)
+
+    # the npn array's return: the route from the VSS pad to both straps, then the stacks in parallel
+    vss = routes["VSS"]
+    pad = next(pin for pin in pins["VSS"] if pin.name == f"{NAME}/VSS")
+    straps = set()
+    for pin in pins["VSS"]:
+        if pin.name.startswith("bg_npn/"):
+            straps |= resistance.pin_nodes(grid, vss, pin)
+    route_ohm = resistance.between(resistance.network(grid, vss), resistance.pin_nodes(grid, vss, pad), straps)
+    stack_ohm = resistance.stacks(stacks["bg_npn"])
     summary = {
         name: {
             "length_um": round(route.length(PITCH), 2),
@@ -289,6 +307,12 @@ def draw(layout, drawn):
             "width_um": route.width,
         }
         for name, route in routes.items()
+    }
+    summary["vss_return"] = {
+        "route_ohm": round(route_ohm, 3),
+        "stacks": stacks["bg_npn"],
+        "stacks_ohm": round(stack_ohm, 3),
+        "total_ohm": round(route_ohm + stack_ohm, 3),
     }
     return top, summary
 

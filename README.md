@@ -9,7 +9,7 @@ The tools come from the machine: Python 3.11 with the klayout and numpy packages
     make          # the main job: relations, gm/ID tables, sizing, then every netlist and layout
     make test     # unit tests, the own rule checks, then `signoff run signoff/bandgap.toml`, then signoff/pending
 
-Only a last signoff line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row of the specification that is not met and every part that is not built yet. CI runs `make build`, which draws the netlists and layouts from the committed design, and then `make test`. The tables and the sizing search stay out of CI.
+Only a last signoff line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row of the specification that is not met and every part that is not built yet. CI runs `make build`, which draws the netlists and layouts from the committed design and prepares the extracted netlist that signoff simulates, and then `make test`. The tables and the sizing search stay out of CI.
 
 ## Steps
 
@@ -22,8 +22,9 @@ Only a last signoff line of SIGNOFF PASS means signed off. SIGNOFF OPEN means th
 | `desgap stb` | $SIGNOFF_NETLIST, $SIGNOFF_HEADER | pm_deg, gm_db and ugf_hz on standard output, and bode.txt in $SIGNOFF_DIR |
 | `desgap netlist --out DIR` | designs/bandgap.json | DIR/bandgap.spice, one schematic a drawn cell (DIR/bg_npn.spice and the others), and DIR/bandgap.nodeset, the block's operating point at tt and 27 C |
 | `desgap noise` | the block netlist | build/bandgap/noise.json, the contributor ranking at 10 kHz and 125 C |
-| `desgap layout --out DIR` | designs/bandgap.json | DIR/CELL.gds for every drawn cell, and DIR/CELL.rings.json, the rings that the guard ring check expects |
-| `desgap rules` | build/gds | build/rules, the own guard ring check of every cell and every MOS group |
+| `desgap layout --out DIR` | designs/bandgap.json | DIR/CELL.gds for every drawn cell and for the top cell bandgap, DIR/CELL.rings.json, the rings that the guard ring check expects, and DIR/bandgap.routes.json, each route's length and the npn array's VSS return resistance |
+| `make extracted` | build/gds/bandgap.gds | build/extracted/bandgap.simulated.spice, signoff's extraction of the top cell without its shorted dummies |
+| `desgap rules` | build/gds | build/rules, the own guard ring check of every cell and every MOS group, in each cell's file and again in bandgap.gds |
 | `desgap datasheet` | designs/bandgap.json and the reports above, signoff's spec values | doc/bandgap.rst |
 
 `make` writes the netlists to build/netlist and copies them to netlist/, the schematics that signoff checks. signoff fails when the committed copies differ from a fresh build, so commit netlist/ and designs/bandgap.json together. The benches include netlist/bandgap.nodeset, so that each operating point starts near the block's own at 27 C. `desgap size` solves the operating point of each candidate netlist and gives the benches that nodeset in place of the committed one.
@@ -69,3 +70,27 @@ desgap/layout/mos.py draws the three MOS cells from the cell's schematic and a p
 Each row has its source and drain tracks on Metal2 below it and its gate tracks above it. Metal1 risers join each diffusion and each gate head to its track with Via1. Metal3 spines left of the groups join every net that has tracks in more than one channel, and carry the ports with their labels. Each group of rows gets a ring of its tap type, tied to its net by Via1 where that net's track crosses the ring's left side.
 
 A device fails with its name when a finger is off the 10 nm grid or under 0.3 um, when its length is over the PCell's 10 um, or when its fingers do not split into the pieces asked for. The sizing draws fingers on the grid, the branch sources in two fingers, and the compensation capacitor as equal cap_cmim units of at most 5625 um^2, the kit's largest MIM device.
+
+## Top cell
+
+desgap/layout/top.py places the five cells and wires them with the block's own router. The start-up stands in a column on the left, mirrored so that its spines face a 16 um routing channel, with the resistor array under it. The npn array, the mirror and the amplifier stack up on the channel's right, so pg, x, y, tail and vref cross only the channel and the mirror sits between the arrays and the amplifier. Each cell moves by less than 0.6 um from its place in that plan, so that its pins lie on the router's tracks.
+
+| Port | Pad |
+|---|---|
+| VDD | 6 um square on Metal5, top edge over the channel |
+| VSS | 6 um square on Metal5, bottom edge under the npn array |
+| VREF | 2 um square on Metal3, bottom edge under the channel |
+
+VDD and VSS are 2.4 um lines on Metal4 and Metal5. They reach the Metal3 spines of the MOS cells through a column of Via3 cuts, and the ptap rings of the npn and resistor arrays through Metal4 straps over the ring sides, each tied to the ring's Metal1 by a via stack every 2 um. The npn array's return current thus leaves over 126 stacks and the shortest route to the VSS pad. Magic gives the wires to an npn13G2 no resistance, so no extracted netlist holds that drop. `desgap layout` instead computes the resistance from the VSS pad to both npn straps through the drawn route, its via arrays and the stacks, with the typical sheet and via resistances of the kit's Magic extraction rules (0.088 ohm a square on Metal2 to Metal5, 9 ohm a cut), and writes it to build/gds/bandgap.routes.json.
+
+## Router
+
+desgap/layout/router.py routes a net on a grid of 0.6 um tracks over two layers, the first horizontal and the second vertical, with a via array at every change of layer and onto each pin that lies one layer below. Signals are 0.3 um lines on Metal2 and Metal3, and Metal1 stays inside the cells. The nets go in a fixed order, VDD and VSS, pg, x and y, vref, then the rest by name. A* search joins each pin to the part of its net already routed, around the cells' metal and every earlier route.
+
+A grid node is free for a net when a line of the net's width there keeps the kit's space from every shape of another net, with the wide-line rules of Metal2 to Metal5: 0.24 um beside a line wider than 0.39 um, and 0.6 um beside one wider than 10 um, with every parallel run taken as long enough. A shape at exactly that space is legal. The pitch may not exceed the line width plus twice the least space, so that a shape between two nodes always blocks one of them. A via array of more than three rows and three columns takes the array space of 0.29 um.
+
+x and y are a matched pair. Once both are routed, the shorter one gets a detour on its other layer, as long as the difference rounded to two tracks, so both run on Metal2 and Metal3 with lengths equal within one pitch. A net that can't be routed fails with the net, the pin and the shape that blocks it nearest the goal, and nothing is drawn.
+
+## Extracted netlist
+
+signoff simulates the netlist that `extracted` names in signoff/bandgap.toml. `make extracted` runs signoff's own Magic extraction of bandgap with "rc" parasitics and drops every subcircuit instance whose terminals all lie on one net, the drawn dummies, which LVS drops as well. Such a device carries no current, but a shorted npn13G2 with the kit's self-heating drives ngspice into gmin stepping. The dc deck at tt took 69 s with the 108 shorted devices and 19 s without them, and gave the same tc_ppm of 17.9455 both ways (the deck of signoff's dc run at tt on the first routed layout, run again by hand in one folder). signoff still checks that this netlist matches the schematic and holds at least half of its own extraction's capacitance.

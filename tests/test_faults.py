@@ -85,7 +85,7 @@ def test_startup_patch_says_it_is_a_test_bug():
 def test_block_without_pull_down_stays_at_zero_current(without_startup):
     # at ss_lv and -40 C nothing leaks enough to lift pg, so the block stays off through the whole run
     text = (without_startup / "netlist" / "bandgap.spice").read_text()
-    assert "XMS3 " not in text and "XMSB " not in text and "XMK_1 " in text
+    assert "XMS3 VSS VDD pg VDD " in text and "XMSB tail VDD VDD VDD " in text and "XMK_1 " in text
     settle, final = map(float, run([sys.executable, "-c", SETTLE, "ss_lv", "-40"], without_startup).split())
     assert settle == 80 and final < 0.1
 

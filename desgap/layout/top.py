@@ -37,6 +37,9 @@ METAL4 = (50, 0)
 METAL5 = (67, 0)
 METAL5_LABEL = (67, 25)
 
+# ports that the top cell joins by straps over the cell's ring, never as a routed pin
+STRAPPED = {"bg_npn": {"VSS"}, "bg_res": {"VSS"}}
+
 LABELS = {"Metal1": L.METAL1_LABEL, "Metal2": L.METAL2_LABEL, "Metal3": L.METAL3_LABEL}
 METALS = {"Metal1": L.METAL1, "Metal2": L.METAL2, "Metal3": L.METAL3}
 
@@ -117,11 +120,14 @@ def floorplan(cells):
     channel, gap = um(CHANNEL), um(GAP)
     shapes = {name: pin_shapes(cell) for name, cell in cells.items()}
 
+    def routed(name, metal):
+        return [b for port, m, b in shapes[name] if m == metal and port not in STRAPPED.get(name, ())]
+
     def spine_phase(name, sign=1):
-        return _phase([sign * (b.left + b.right) // 2 for _, metal, b in shapes[name] if metal == "Metal3"], pitch, name)
+        return _phase([sign * (b.left + b.right) // 2 for b in routed(name, "Metal3")], pitch, name)
 
     def bus_phase(name):
-        return _phase([(b.bottom + b.top) // 2 for _, metal, b in shapes[name] if metal == "Metal2"], pitch, name)
+        return _phase([(b.bottom + b.top) // 2 for b in routed(name, "Metal2")], pitch, name)
 
     trans = {}
     res = cells["bg_res"].bbox()
@@ -223,7 +229,7 @@ def draw(layout, drawn):
     pins = {}
     for name, item in placed.items():
         for port, metal, box in shapes[name]:
-            if port not in item.ports or metal == "Metal1":
+            if port not in item.ports or port in STRAPPED.get(name, ()):
                 continue
             net = item.ports[port]
             pins.setdefault(net, []).append(

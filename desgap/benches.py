@@ -67,12 +67,17 @@ def deck(bench, netlist, corner, temp=None, seed=None, nodeset=None, **parameter
     return "\n".join([title, *header, netlist.rstrip(), body])
 
 
-def command_deck(bench, header, netlist):
-    """A deck bench as a signoff command runs it: signoff's header and cells, then the bench."""
+def command_deck(bench, header, netlist, nodeset=None):
+    """A deck bench as a signoff command runs it: signoff's header and cells, then the bench, with
+    `nodeset` in place of the committed nodeset where it is given."""
     path = FOLDER / f"{bench}.sp"
     if not path.is_file():
         raise BenchError(f"{path}: no such bench")
     title, _, body = path.read_text().partition("\n")
+    if nodeset is not None:
+        body, count = NODESET.subn(lambda _: f".include {Path(nodeset).resolve()}", body)
+        if count != 1:
+            raise BenchError(f"{path}: {count} includes of the committed nodeset, so none can be replaced")
     body = body.replace("$ROOT", str(kit.ROOT))
     return "\n".join([title, f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}", body])
 
@@ -97,11 +102,12 @@ def main(argv=None):
             print(f"desgap bench: no --{name} and no SIGNOFF_{name.upper()}", file=sys.stderr)
             return 2
     try:
-        deck = command_deck(args.bench, args.header, args.netlist)
+        start = nodeset.for_netlist(Path(args.netlist).read_text(), args.dir)
+        deck = command_deck(args.bench, args.header, args.netlist, start)
         temp = carry.temperature(Path(args.header).read_text())
         simulator = spice.Simulator(args.dir, jobs=1, runs=3)
-        result = carry.run(simulator, args.bench, deck, nodeset.COMMITTED, temp=temp)
-    except (OSError, BenchError, spice.SpiceError) as error:
+        result = carry.run(simulator, args.bench, deck, start, temp=temp)
+    except (OSError, BenchError, spice.SpiceError, nodeset.NodesetError) as error:
         print(f"desgap bench: {error}", file=sys.stderr)
         return 1
     if result.folder.name.endswith("_carried"):

@@ -14,6 +14,8 @@ VALUES = Path("build/signoff/bandgap/spec/values.csv")
 SIZING = Path("build/bandgap/sizing.json")
 NOISE = Path("build/bandgap/noise.json")
 REPORT = Path("build/signoff/bandgap/report.json")
+SCHEMATIC = Path("doc/bandgap.schematic.csv")
+ROUTES = Path("build/gds/bandgap.routes.json")
 SIGNOFF = Path("signoff/bandgap.toml")
 OUT = Path("doc/bandgap.rst")
 PICTURES = Path("doc/layout")
@@ -29,24 +31,31 @@ class DatasheetError(RuntimeError):
     pass
 
 
-def _read_json(path, what):
+def _read_json(path, what, writer="the step that writes it"):
     try:
         return json.loads(Path(path).read_text())
     except FileNotFoundError:
-        raise DatasheetError(f"{path}: no {what}; run the step that writes it first") from None
-    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: no {what}; run {writer} first") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise DatasheetError(f"{path}: not JSON ({error})") from None
+    except OSError as error:
+        raise DatasheetError(f"{path}: unreadable ({error.strerror})") from None
 
 
-def read_values(path=VALUES):
+def read_values(path=VALUES, what="signoff values", writer="`signoff run signoff/bandgap.toml`"):
     """signoff's per-corner values as {row: [(where, value, unit, netlist)]}."""
     try:
         with open(path, newline="") as handle:
             rows = list(csv.DictReader(handle))
     except FileNotFoundError:
-        raise DatasheetError(f"{path}: no signoff values; run `signoff run signoff/bandgap.toml` first") from None
+        raise DatasheetError(f"{path}: no {what}; run {writer} first") from None
+    except (OSError, UnicodeDecodeError, csv.Error) as error:
+        raise DatasheetError(f"{path}: unreadable ({error})") from None
     found = {}
     for number, row in enumerate(rows, 2):
+        # a short line leaves fields None, and a long one files its rest under None
+        if None in row or None in row.values():
+            raise DatasheetError(f"{path}:{number}: not a row of values: {row}")
         try:
             value = float(row["value"])
             found.setdefault(row["row"], []).append((row["where"], value, row["unit"], row["netlist"]))
@@ -59,6 +68,19 @@ def read_values(path=VALUES):
     return found
 
 
+def read_schematic(path=SCHEMATIC):
+    """The schematic values that `make schematic-values` gathered from signoff's benches, as read_values gives."""
+    return read_values(path, "schematic values", "`make schematic-values`")
+
+
+def require_netlist(found, netlist, path):
+    """Fail unless every value was simulated on `netlist`, as signoff's netlist column names it."""
+    for row, entries in found.items():
+        for where, _, _, other in entries:
+            if other != netlist:
+                raise DatasheetError(f"{path}: {row} at {where} is from the {other} netlist, not the {netlist} one")
+
+
 def table(header, rows):
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * w for w in widths)
@@ -68,19 +90,45 @@ def table(header, rows):
     return "\n".join(lines)
 
 
-def corner_table(values, specification):
+def corner_table(extracted, schematic, specification):
+    """Each row at each of its corners after extraction and on the schematic, and the difference of the two."""
     corners = list(specification.corners)
-    header = ["Row", "Limit", *corners]
     rows = []
     for row in specification.rows.values():
-        found = values.get(row.name)
-        if not found:
-            rows.append([row.name, _limit(row), *["not run"] * len(corners)])
-            continue
-        placed = _place(row, found, corners)
-        cells = [f"{_cell(row, placed[corner], corner):.4g}" if placed[corner] else "" for corner in corners]
-        rows.append([row.name, _limit(row), *cells])
-    return table(header, rows)
+        after = corner_figures(row, extracted.get(row.name), corners)
+        before = corner_figures(row, schematic.get(row.name), corners)
+        runs = row_corners(row, specification.corners)
+        for corner in corners:
+            if corner in runs or after[corner] is not None or before[corner] is not None:
+                rows.append([row.name, corner, _limit(row), _shown(after[corner]), _shown(before[corner]),
+                             _delta(after[corner], before[corner])])
+    return table(["Row", "Corner", "Limit", "Extracted", "Schematic", "Delta"], rows)
+
+
+def row_corners(row, corners):
+    """The corners at which signoff runs a row: a row of samples at the first typical corner, any other at each."""
+    if not row.samples:
+        return list(corners)
+    typical = [name for name, c in corners.items() if (c.process, c.res, c.cap, c.hbt) == ("tt", "typ", "typ", "typ")]
+    return typical[:1] or list(corners)[:1]
+
+
+def corner_figures(row, found, corners):
+    """The row's figure at each corner, None where `found` has no value there."""
+    if not found:
+        return dict.fromkeys(corners)
+    placed = _place(row, found, corners)
+    return {corner: _cell(row, placed[corner], corner) if placed[corner] else None for corner in corners}
+
+
+def _shown(value):
+    return "not run" if value is None else f"{value:.4g}"
+
+
+def _delta(extracted, schematic):
+    if extracted is None or schematic is None:
+        return "none"
+    return f"{extracted - schematic:+.3g}"
 
 
 def _place(row, found, corners):
@@ -157,21 +205,35 @@ def capacitor_text(device):
     return f"{units} cap_cmim units of {size}" if units > 1 else f"a cap_cmim of {size}"
 
 
-def library(path=SIGNOFF):
-    """The [library] cells of the signoff configuration and the pattern of their GDS paths."""
+def _configuration(path):
     try:
         with open(path, "rb") as handle:
-            found = tomllib.load(handle).get("library", {})
+            return tomllib.load(handle)
     except FileNotFoundError:
         raise DatasheetError(f"{path}: no signoff configuration") from None
     except tomllib.TOMLDecodeError as error:
         raise DatasheetError(f"{path}: not TOML ({error})") from None
+
+
+def library(path=SIGNOFF):
+    """The [library] cells of the signoff configuration and the pattern of their GDS paths."""
+    found = _configuration(path).get("library", {})
     cells, pattern = found.get("cells"), found.get("layout")
     if not cells or not isinstance(cells, list) or not all(isinstance(cell, str) and cell for cell in cells):
         raise DatasheetError(f"{path}: [library] names no cells")
     if not isinstance(pattern, str) or "{cell}" not in pattern:
         raise DatasheetError(f"{path}: [library] has no layout path with {{cell}}")
     return cells, pattern
+
+
+def top_layout(name, path=SIGNOFF):
+    """The GDS of the top cell, from its [[cell]] entry in the signoff configuration."""
+    found = _configuration(path).get("cell", [])
+    entries = [entry for entry in (found if isinstance(found, list) else [])
+               if isinstance(entry, dict) and entry.get("name") == name]
+    if len(entries) != 1 or not isinstance(entries[0].get("layout"), str):
+        raise DatasheetError(f"{path}: no single [[cell]] {name} with a layout")
+    return Path(entries[0]["layout"])
 
 
 def read_figures(path=REPORT):
@@ -210,13 +272,13 @@ def layout_table(cells, sizes, figures):
     return table(["Cell", "Size (um)", "Area (um^2)", "Wiring (fF)"], rows)
 
 
-def layout_section(cells, pattern, figures):
-    """The table of the drawn cells and the GDS of each, found before any picture is drawn."""
+def layout_section(layouts, figures):
+    """The table of the drawn cells, given as {cell: GDS}, and the GDS of each, found before any picture is drawn."""
     from desgap.layout import picture
 
     sizes, sources = {}, {}
-    for cell in cells:
-        gds = Path(pattern.format(cell=cell))
+    for cell, gds in layouts.items():
+        gds = Path(gds)
         if not gds.is_file():
             raise DatasheetError(f"{cell}: no layout at {gds}; run `desgap layout` first")
         try:
@@ -224,7 +286,38 @@ def layout_section(cells, pattern, figures):
         except picture.PictureError as error:
             raise DatasheetError(f"{cell}: {error}") from None
         sources[cell] = gds
-    return layout_table(cells, sizes, figures), sources
+    return layout_table(list(layouts), sizes, figures), sources
+
+
+RETURN_FIELDS = ("route_ohm", "stacks", "stacks_ohm", "total_ohm")
+
+
+def vss_return(path=ROUTES):
+    """The npn array's VSS return that `desgap layout` computed from the drawn route, checked for sense."""
+    routes = _read_json(path, "routes of the top cell", "`desgap layout`")
+    found = routes.get("vss_return") if isinstance(routes, dict) else None
+    if not isinstance(found, dict):
+        raise DatasheetError(f"{path}: no vss_return; run `desgap layout` again")
+    for key in RETURN_FIELDS:
+        value = found.get(key)
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+            raise DatasheetError(f"{path}: vss_return {key} = {value!r} is not a resistance or a count")
+    if not isinstance(found["stacks"], int):
+        raise DatasheetError(f"{path}: vss_return stacks = {found['stacks']!r} is not a count")
+
+    # each figure is rounded to a milliohm before it is written
+    if not math.isclose(found["total_ohm"], found["route_ohm"] + found["stacks_ohm"], abs_tol=2e-3):
+        raise DatasheetError(f"{path}: vss_return total_ohm {found['total_ohm']} is not route_ohm {found['route_ohm']} "
+                             f"and stacks_ohm {found['stacks_ohm']} in series")
+    return {key: found[key] for key in RETURN_FIELDS}
+
+
+def return_table(found):
+    return table(["Part of the return", "Resistance (ohm)"], [
+        ["VSS route from the pad to the two straps", f"{found['route_ohm']:.3f}"],
+        [f"{found['stacks']} via stacks from the ring to the straps, in parallel", f"{found['stacks_ohm']:.3f}"],
+        ["Total", f"{found['total_ohm']:.3f}"],
+    ])
 
 
 def layout_pictures(sources, pictures=PICTURES, document=OUT):
@@ -316,7 +409,8 @@ SATURATION = [
 
 PROSE = """\
 .. Generated by ``desgap datasheet`` from designs/bandgap.json, {sizing}, {noise}, signoff's
-   {values} and {report}, and the library's GDS. Edit desgap/datasheet.py, not this file.
+   {values} and {report}, {schematic}, {routes}, and the GDS of the library and the top cell.
+   Edit desgap/datasheet.py, not this file.
 
 Bandgap reference
 =================
@@ -416,11 +510,20 @@ from the startup bench run again by ``desgap datasheet`` (build/bandgap/datashee
 Layout
 ------
 
-``desgap layout`` draws the cells of the library below into build/gds. The size is the bounding box of
-each cell in its GDS. The area and the wiring capacitance are the figures that
-``signoff run signoff/bandgap.toml`` found in the LVS and the extraction of each cell ({report}).
+``desgap layout`` draws the cells of the library below into build/gds, and the top cell {top}, which
+places them and wires them with the block's own router. The size is the bounding box of each cell in
+its GDS. The area and the wiring capacitance are the figures that ``signoff run signoff/bandgap.toml``
+found in the LVS and the extraction of each cell ({report}).
 
 {layout}
+
+The return current of the npn array leaves its ptap ring through via stacks up to two Metal4 straps,
+and the VSS route takes it from the straps to the VSS pad. ``desgap layout`` computes the resistance of
+that path from the drawn route and stacks with the kit's typical sheet and via resistances, 0.088 ohm
+per square on Metal2 to Metal5 and 9 ohm a cut, because signoff's extraction gives the wires to an
+npn13G2 no resistance and so no simulated row includes this drop ({routes}).
+
+{vss_return}
 
 Each picture shows every level of the cell's hierarchy in {colours}, drawn from its GDS by
 ``desgap datasheet``.
@@ -430,10 +533,14 @@ Each picture shows every level of the cell's hierarchy in {colours}, drawn from 
 Specification
 -------------
 
-Each row at each corner, the worst value over the row's conditions, from ``signoff run signoff/bandgap.toml``
-on the {netlist} netlist. The mismatch row gives the worst of its 40 samples at tt, and the vref_sigma
-row gives the sample sigma of vref at 27 C that signoff computes over the same samples. The top cell has no
-layout yet, so no row is signed off, and signoff/pending lists every open row with its reason.
+Each row at each of its corners, the worst value over the row's conditions. The extracted figures are
+from ``signoff run signoff/bandgap.toml`` on the netlist extracted from the layout of {top} ({values}).
+The schematic figures are from ``make schematic-values``, which runs each bench with
+``signoff sim signoff/bandgap.toml BENCH --schematic`` ({schematic}). The delta is the extracted
+figure less the schematic one, in the row's unit. A figure that its run did not give reads "not run",
+and its delta "none". The mismatch row gives the worst of its 40 samples at tt, and the vref_sigma row
+gives the sample sigma of vref at 27 C that signoff computes over the same samples. signoff/pending
+lists every open row with its reason.
 
 {corners}
 
@@ -607,19 +714,24 @@ def choice(chosen, taken):
 
 
 def write(out=OUT, values_path=VALUES, sizing_path=SIZING, noise_path=NOISE, report_path=REPORT, pictures=PICTURES,
-          simulator=None):
+          schematic_path=SCHEMATIC, routes_path=ROUTES, simulator=None):
     from desgap import netlist as netlist_writer
     from desgap import spice
-    from desgap.layout import picture
+    from desgap.layout import picture, top
 
     specification = spec.load()
     values = design.load()
     sizing = _read_json(sizing_path, "sizing report")
     found_noise = _read_json(noise_path, "noise ranking")
     measured = read_values(values_path)
+    require_netlist(measured, "layout", values_path)
+    schematic = read_schematic(schematic_path)
+    require_netlist(schematic, "schematic", schematic_path)
+    returned = vss_return(routes_path)
     cells, pattern = library()
-    layout, sources = layout_section(cells, pattern, read_figures(report_path))
-    netlists = sorted({n for rows in measured.values() for _, _, _, n in rows})
+    layouts = {cell: Path(pattern.format(cell=cell)) for cell in cells}
+    layouts[top.NAME] = top_layout(top.NAME)
+    layout, sources = layout_section(layouts, read_figures(report_path))
     simulator = simulator or spice.Simulator("build/bandgap/datasheet", jobs=1, runs=2)
     point = operating_point(netlist_writer.block(values, "`desgap datasheet`"), simulator)
 
@@ -682,8 +794,9 @@ def write(out=OUT, values_path=VALUES, sizing_path=SIZING, noise_path=NOISE, rep
         devices=device_table(values["devices"]), operating=operating, saturation=saturation_table(point),
         noise_case=f"{found_noise['corner']} at {found_noise['temp']:g} C with {found_noise['cload'] * 1e12:g} pF, "
                    f"{found_noise['total_nv']:.1f} nV/rtHz",
-        ranking=noise_table(found_noise), netlist=" and ".join(netlists),
-        corners=corner_table(measured, specification), history=history, candidates=candidates,
+        ranking=noise_table(found_noise), top=top.NAME, schematic=schematic_path, routes=routes_path,
+        vss_return=return_table(returned), corners=corner_table(measured, schematic, specification),
+        history=history, candidates=candidates,
         open_items=open_items(sizing["candidates"], chosen, specification.rows["tc_mismatch"].maximum),
         choice=choice(chosen, taken), report=report_path, layout=layout, pictures=pictured, colours=colours,
     )

@@ -416,11 +416,13 @@ def main(argv=None):
         if not getattr(args, name):
             print(f"desgap stb: no --{name} and no SIGNOFF_{name.upper()}", file=sys.stderr)
             return 2
-    nodeset_file = args.nodeset if args.nodeset and Path(args.nodeset).is_file() else None
     try:
         text = Path(args.netlist).read_text()
+        nodeset_file = None
+        if args.nodeset and Path(args.nodeset).is_file():
+            nodeset_file = nodeset.for_netlist(text, args.dir, args.nodeset)
         found, points, moved, kept = probe(text, args.header, args.dir, args.cell, nodeset_file, args.plain)
-    except (OSError, LoopError, spice.SpiceError, kit.KitError) as error:
+    except (OSError, LoopError, spice.SpiceError, kit.KitError, nodeset.NodesetError) as error:
         print(f"desgap stb: {error}", file=sys.stderr)
         return 1
     print(f"loop broken at {NET}: {len(moved)} gates moved ({' '.join(moved)}), kept {' '.join(kept) or 'none'}")

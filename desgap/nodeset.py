@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 from desgap import benches, kit, netlist, spice
@@ -112,3 +113,22 @@ def write(text, folder, command, name=FILE, simulator=None):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(render(found, command))
     return path
+
+
+def flat(text):
+    """The nodeset spelled for a flat extracted netlist, where the net n of instance x1 becomes x1_n."""
+    return re.sub(r"v\((\w+)\.(\w+)\.(\w+)\)", lambda m: f"v({m[1]}.{m[2]}_{m[3]})", text, flags=re.I)
+
+
+def for_netlist(netlist_text, folder, path=COMMITTED):
+    """The committed nodeset as this netlist names its nets: as written for the hierarchical schematic,
+    and respelled into `folder` for a flat extraction, whose nets would otherwise all start at zero."""
+    if re.search(r"^\s*\.subckt\s+bg_", netlist_text, re.M | re.I):
+        return Path(path)
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise NodesetError(f"{path}: {error}") from None
+    out = Path(folder) / "flat.nodeset"
+    out.write_text(flat(text))
+    return out

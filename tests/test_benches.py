@@ -171,6 +171,7 @@ def test_bench_command_without_signoffs_files_fails(monkeypatch, capsys):
 def test_bench_command_with_a_header_without_temperature_fails(tmp_path, capsys):
     header = tmp_path / "header.spice"
     header.write_text("* no temperature\n")
+    (tmp_path / "cells.spice").write_text((kit.ROOT / "netlist" / "bandgap.spice").read_text())
     code = benches.main(["ac", "--netlist", str(tmp_path / "cells.spice"), "--header", str(header), "--dir", str(tmp_path)])
     assert code == 1
     assert ".temp" in capsys.readouterr().err

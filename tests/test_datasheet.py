@@ -1,14 +1,17 @@
+import json
 import re
+from pathlib import Path
 
 import pytest
 
 from desgap import benches, datasheet, kit, spec, spice
 
 SPEC = spec.load()
+HEADER = "row,where,value,unit,netlist\n"
 
 
-def write(tmp_path, text):
-    path = tmp_path / "values.csv"
+def write(tmp_path, text, name="values.csv"):
+    path = tmp_path / name
     path.write_text(text)
     return path
 
@@ -22,11 +25,9 @@ def test_worst_per_corner_in_both_orders(tmp_path):
     ]
     for order in (lines, list(reversed(lines))):
         values = datasheet.read_values(write(tmp_path, "row,where,value,unit,netlist\n" + "\n".join(order) + "\n"))
-        text = datasheet.corner_table(values, SPEC)
-        tc = next(line for line in text.splitlines() if line.startswith("tc "))
-        psrr = next(line for line in text.splitlines() if line.startswith("psrr "))
-        assert "31" in tc.split() and "12.5" not in tc.split()
-        assert "64" in psrr.split() and "71" not in psrr.split()
+        text = datasheet.corner_table(values, {}, SPEC)
+        assert cell(text, "tc", "tt") == "31"
+        assert cell(text, "psrr", "ss_lv") == "64"
 
 
 def test_missing_values_fail(tmp_path):
@@ -47,8 +48,82 @@ def test_garbled_values_fail(tmp_path, text):
 
 def test_rows_without_values_say_so(tmp_path):
     values = datasheet.read_values(write(tmp_path, "row,where,value,unit,netlist\ntc,tt,12.5,ppm/C,schematic\n"))
-    text = datasheet.corner_table(values, SPEC)
+    text = datasheet.corner_table(values, {}, SPEC)
     assert "not run" in next(line for line in text.splitlines() if line.startswith("settling"))
+
+
+def extracted_and_schematic(tmp_path, extracted, schematic):
+    after = datasheet.read_values(write(tmp_path, HEADER + "\n".join(extracted) + "\n", "values.csv"))
+    before = datasheet.read_schematic(write(tmp_path, HEADER + "\n".join(schematic) + "\n", "schematic.csv"))
+    return datasheet.corner_table(after, before, SPEC)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("extracted, schematic, delta", [(44.5, 42.0, "+2.5"), (42.0, 44.5, "-2.5")])
+def test_delta_is_extracted_less_schematic(tmp_path, order, extracted, schematic, delta):
+    after = [f"supply_current,tt,{extracted},uA,layout", "psrr,ss_lv cload=1p temp=125,55.4,dB,layout",
+             "psrr,ss_lv cload=10p temp=125,57.0,dB,layout"]
+    before = [f"supply_current,tt,{schematic},uA,schematic", "psrr,ss_lv cload=1p temp=125,56.1,dB,schematic",
+              "psrr,ss_lv cload=10p temp=125,55.8,dB,schematic"]
+    text = extracted_and_schematic(tmp_path, after[::order], before[::order])
+    supply = comparison(text, "supply_current", "tt")
+    assert (supply["Extracted"], supply["Schematic"], supply["Delta"]) == (f"{extracted:g}", f"{schematic:g}", delta)
+
+    # each side's worst case over the conditions, 55.4 dB less 55.8 dB
+    psrr = comparison(text, "psrr", "ss_lv")
+    assert (psrr["Extracted"], psrr["Schematic"], psrr["Delta"]) == ("55.4", "55.8", "-0.4")
+
+
+def test_schematic_without_a_corner_or_a_row_says_so(tmp_path):
+    after = ["supply_current,tt,44.5,uA,layout", "supply_current,ss_lv,40.5,uA,layout", "tc,tt,17.9,ppm/C,layout"]
+    before = ["supply_current,tt,44.7,uA,schematic"]
+    text = extracted_and_schematic(tmp_path, after, before)
+    for row, corner in [("supply_current", "ss_lv"), ("tc", "tt")]:
+        found = comparison(text, row, corner)
+        assert found["Extracted"] not in ("", "not run")
+        assert (found["Schematic"], found["Delta"]) == ("not run", "none")
+    assert comparison(text, "supply_current", "tt")["Delta"] == "-0.2"
+
+
+def test_extraction_without_a_corner_says_so(tmp_path):
+    text = extracted_and_schematic(tmp_path, ["tc,tt,17.9,ppm/C,layout"], ["tc,tt,8.6,ppm/C,schematic",
+                                                                         "tc,fs,8.6,ppm/C,schematic"])
+    found = comparison(text, "tc", "fs")
+    assert (found["Extracted"], found["Schematic"], found["Delta"]) == ("not run", "8.6", "none")
+
+
+def test_rows_of_samples_stand_at_the_typical_corner_alone(tmp_path):
+    text = extracted_and_schematic(tmp_path, ["tc,tt,17.9,ppm/C,layout"], ["tc,tt,8.6,ppm/C,schematic"])
+    assert [line["Corner"] for line in columns(text) if line["Row"] == "tc_mismatch"] == ["tt"]
+    assert [line["Corner"] for line in columns(text) if line["Row"] == "tc"] == list(SPEC.corners)
+
+
+def test_missing_schematic_values_name_their_make_target(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="absent.csv: no schematic values; run `make schematic-values`"):
+        datasheet.read_schematic(tmp_path / "absent.csv")
+
+
+@pytest.mark.parametrize("text", [
+    HEADER + "tc,tt,8.6,ppm/C,schematic\n" + HEADER + "psrr,tt cload=1p temp=27,56.5,dB,schematic\n",
+    HEADER + "tc,tt,8.6\n",
+    HEADER + "tc,tt,8.6,ppm/C,schematic,8.7\n",
+    HEADER + "tc,tt,,ppm/C,schematic\n",
+    "row,where,value,unit\ntc,tt,8.6,ppm/C\n",
+    HEADER,
+    "",
+    "\x00\xff\xfe",
+])
+def test_garbled_schematic_values_fail(tmp_path, text):
+    with pytest.raises(datasheet.DatasheetError, match="schematic.csv"):
+        datasheet.read_schematic(write(tmp_path, text, "schematic.csv"))
+
+
+@pytest.mark.parametrize("netlist, wanted", [("layout", "schematic"), ("schematic", "layout")])
+def test_values_of_the_other_netlist_fail(tmp_path, netlist, wanted):
+    values = values_of(tmp_path, ["tc,tt,8.6,ppm/C," + wanted, "psrr,tt cload=1p temp=27,56.5,dB," + netlist])
+    with pytest.raises(datasheet.DatasheetError, match=f"psrr at tt cload=1p temp=27 is from the {netlist} netlist"):
+        datasheet.require_netlist(values, wanted, "values.csv")
+    datasheet.require_netlist(values_of(tmp_path, ["tc,tt,8.6,ppm/C," + wanted]), wanted, "values.csv")
 
 
 def table_rows(text):
@@ -60,11 +135,24 @@ def values_of(tmp_path, lines):
     return datasheet.read_values(write(tmp_path, "row,where,value,unit,netlist\n" + "\n".join(lines) + "\n"))
 
 
+def columns(text):
+    """The lines of a simple table as dicts by heading, cut at the rule's columns."""
+    lines = text.splitlines()
+    spans = [match.span() for match in re.finditer(r"=+", lines[0])]
+    cut = [[line[start:end if n < len(spans) - 1 else None].strip() for n, (start, end) in enumerate(spans)]
+           for line in lines if line and not line.startswith("=")]
+    return [dict(zip(cut[0], line)) for line in cut[1:]]
+
+
+def comparison(text, row, corner):
+    found = [line for line in columns(text) if line["Row"] == row and line["Corner"] == corner]
+    assert len(found) <= 1
+    return found[0] if found else None
+
+
 def cell(text, row, corner):
-    header = next(line for line in text.splitlines() if line.startswith("Row "))
-    column = re.search(rf"(?<!\S){corner}(?!\S)", header).start()
-    line = next(line for line in text.splitlines() if line.startswith(f"{row} "))
-    return line[column:].split()[0] if len(line) > column and line[column] != " " else ""
+    found = comparison(text, row, corner)
+    return found["Extracted"] if found else ""
 
 
 @pytest.fixture(scope="module")
@@ -111,14 +199,14 @@ def test_operating_point_saturation_margin(operating):
 ])
 def test_corner_table_places_signoff_spellings(tmp_path, row, where):
     values = values_of(tmp_path, [f"{row},{where},55.5,unit,schematic"])
-    assert cell(datasheet.corner_table(values, SPEC), row, "tt") == "55.5"
+    assert cell(datasheet.corner_table(values, {}, SPEC), row, "tt") == "55.5"
 
 
 @pytest.mark.parametrize("where", ["corner=tt", "TT", "nocorner", "", "tt,sample 3", "tt cload"])
 def test_corner_table_refuses_other_spellings(tmp_path, where):
     values = values_of(tmp_path, [f'supply_current,"{where}",44.4,uA,schematic'])
     with pytest.raises(datasheet.DatasheetError, match="supply_current") as error:
-        datasheet.corner_table(values, SPEC)
+        datasheet.corner_table(values, {}, SPEC)
     assert repr(where) in str(error.value)
 
 
@@ -159,7 +247,7 @@ def test_statistic_row_shows_the_sigma_of_the_samples(tmp_path, order):
     squares = (1.04646 - mean) ** 2 + (1.03783 - mean) ** 2 + (1.04007 - mean) ** 2 + (1.04380 - mean) ** 2
     sigma = (squares / 3) ** 0.5
     assert sigma == pytest.approx(0.0038401, rel=1e-4)
-    assert float(cell(datasheet.corner_table(values, SPEC), "vref_sigma", "tt")) == pytest.approx(sigma, rel=1e-3)
+    assert float(cell(datasheet.corner_table(values, {}, SPEC), "vref_sigma", "tt")) == pytest.approx(sigma, rel=1e-3)
     samples = [1.04646, 1.03783, 1.04007, 1.04380][::order]
     assert datasheet._worst(SPEC.rows["vref_sigma"], samples) == pytest.approx(sigma, rel=1e-12)
 
@@ -170,7 +258,7 @@ def test_statistic_row_shows_signoff_figure(tmp_path, order):
     lines = ['vref_sigma,"tt, sigma of 40 samples",0.004478,V,schematic', "vref_sigma,tt sample 1,1.04646,V,schematic",
              "vref_sigma,tt sample 2,1.03783,V,schematic"]
     values = values_of(tmp_path, lines[::order])
-    assert cell(datasheet.corner_table(values, SPEC), "vref_sigma", "tt") == "0.004478"
+    assert cell(datasheet.corner_table(values, {}, SPEC), "vref_sigma", "tt") == "0.004478"
 
 
 @pytest.mark.parametrize("lines", [
@@ -183,7 +271,7 @@ def test_statistic_row_shows_signoff_figure(tmp_path, order):
 ])
 def test_statistic_that_cannot_be_placed_fails(tmp_path, lines):
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.corner_table(values_of(tmp_path, lines), SPEC)
+        datasheet.corner_table(values_of(tmp_path, lines), {}, SPEC)
 
 
 def sizing_report(values, chosen_units, *others):
@@ -351,6 +439,71 @@ def test_garbled_report_fails(tmp_path, text, message):
         datasheet.read_figures(tmp_path / "report.json")
 
 
+def routes(tmp_path, **vss_return):
+    path = tmp_path / "bandgap.routes.json"
+    found = {"VSS": {"length_um": 668.4, "vias": 4, "layers": ["Metal4", "Metal5"], "width_um": 2.4}}
+    if vss_return:
+        found["vss_return"] = vss_return
+    path.write_text(json.dumps(found))
+    return path
+
+
+def test_vss_return_from_the_routes(tmp_path):
+    path = routes(tmp_path, route_ohm=0.214, stacks=40, stacks_ohm=0.675, total_ohm=0.889)
+    found = datasheet.vss_return(path)
+    assert found == {"route_ohm": 0.214, "stacks": 40, "stacks_ohm": 0.675, "total_ohm": 0.889}
+    rows = {line["Part of the return"]: line["Resistance (ohm)"] for line in columns(datasheet.return_table(found))}
+    assert rows == {"VSS route from the pad to the two straps": "0.214",
+                    "40 via stacks from the ring to the straps, in parallel": "0.675", "Total": "0.889"}
+
+
+def test_missing_routes_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match=re.escape(f"{tmp_path / 'absent.json'}: no routes")):
+        datasheet.vss_return(tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize("text", ["{", "[1, 2]", '{"VSS": {}}', "\x00\xff"])
+def test_unreadable_routes_fail(tmp_path, text):
+    (tmp_path / "bandgap.routes.json").write_bytes(text.encode("latin-1"))
+    with pytest.raises(datasheet.DatasheetError, match="bandgap.routes.json"):
+        datasheet.vss_return(tmp_path / "bandgap.routes.json")
+
+
+@pytest.mark.parametrize("changed", [{"route_ohm": None}, {"stacks": 0}, {"stacks": 40.5}, {"stacks_ohm": -0.675},
+                                     {"total_ohm": float("nan")}, {"total_ohm": 0.9}, {"route_ohm": "0.2 ohm"},
+                                     {"stacks": True}])
+def test_garbled_vss_return_fails(tmp_path, changed):
+    found = dict({"route_ohm": 0.214, "stacks": 40, "stacks_ohm": 0.675, "total_ohm": 0.889}, **changed)
+    found = {key: value for key, value in found.items() if value is not None}
+    with pytest.raises(datasheet.DatasheetError, match="bandgap.routes.json: vss_return"):
+        datasheet.vss_return(routes(tmp_path, **found))
+
+
+def test_write_without_routes_fails_before_any_run(tmp_path):
+    for name in ("sizing.json", "noise.json"):
+        (tmp_path / name).write_text("{}")
+    values = write(tmp_path, HEADER + "tc,tt,17.9,ppm/C,layout\n", "values.csv")
+    schematic = write(tmp_path, HEADER + "tc,tt,8.6,ppm/C,schematic\n", "schematic.csv")
+    with pytest.raises(datasheet.DatasheetError, match=re.escape(f"{tmp_path / 'absent.json'}: no routes")):
+        datasheet.write(tmp_path / "bandgap.rst", values, tmp_path / "sizing.json", tmp_path / "noise.json",
+                        tmp_path / "report.json", tmp_path / "layout", schematic, tmp_path / "absent.json",
+                        simulator=object())
+    assert not (tmp_path / "bandgap.rst").exists()
+
+
+def test_top_layout_of_the_committed_configuration():
+    assert datasheet.top_layout("bandgap") == Path("build/gds/bandgap.gds")
+
+
+@pytest.mark.parametrize("text", ['[[cell]]\nname = "bandgap"\n', '[[cell]]\nname = "bg_npn"\nlayout = "a.gds"\n',
+                                  'cell = 1\n', '[[cell]]\nname = "bandgap"\nlayout = "a.gds"\n'
+                                                 '[[cell]]\nname = "bandgap"\nlayout = "b.gds"\n'])
+def test_top_layout_of_a_garbled_configuration_fails(tmp_path, text):
+    (tmp_path / "signoff.toml").write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match="no single \\[\\[cell\\]\\] bandgap"):
+        datasheet.top_layout("bandgap", tmp_path / "signoff.toml")
+
+
 def test_library_of_the_committed_configuration():
     cells, pattern = datasheet.library()
     assert "bg_npn" in cells and "bg_res" in cells
@@ -381,7 +534,7 @@ def test_layout_section_renders_a_picture_a_cell(tmp_path, cells):
     small_gds(tmp_path, "bg_one", 40.0, 20.0)
     small_gds(tmp_path, "bg_two", 10.0, 30.0)
     figures = {"bg_one.area_um2": 800.0, "bg_one.wiring_fF": 12.5, "bg_two.area_um2": 300.0, "bg_two.wiring_fF": 3.25}
-    text, sources = datasheet.layout_section(cells, str(tmp_path / "{cell}.gds"), figures)
+    text, sources = datasheet.layout_section({cell: tmp_path / f"{cell}.gds" for cell in cells}, figures)
     pictures = datasheet.layout_pictures(sources, tmp_path / "doc" / "layout", tmp_path / "doc" / "bandgap.rst")
     assert [row[0] for row in table_rows(text)] == cells
     assert layout_rows(text)["bg_two"][1:] == ["10.00", "x", "30.00", "300.0", "3.2"]
@@ -395,7 +548,7 @@ def test_layout_section_cell_without_gds_fails(tmp_path):
     small_gds(tmp_path, "bg_one", 40.0, 20.0)
     figures = {"bg_one.area_um2": 800.0, "bg_one.wiring_fF": 12.5}
     with pytest.raises(datasheet.DatasheetError, match="bg_two: no layout at"):
-        datasheet.layout_section(["bg_one", "bg_two"], str(tmp_path / "{cell}.gds"), figures)
+        datasheet.layout_section({cell: tmp_path / f"{cell}.gds" for cell in ("bg_one", "bg_two")}, figures)
 
 
 def test_layout_section_gds_without_the_cell_fails(tmp_path):
@@ -403,13 +556,13 @@ def test_layout_section_gds_without_the_cell_fails(tmp_path):
     (tmp_path / "bg_one.gds").rename(tmp_path / "bg_two.gds")
     figures = {"bg_two.area_um2": 800.0, "bg_two.wiring_fF": 12.5}
     with pytest.raises(datasheet.DatasheetError, match="bg_two: .*no cell bg_two"):
-        datasheet.layout_section(["bg_two"], str(tmp_path / "{cell}.gds"), figures)
+        datasheet.layout_section({"bg_two": tmp_path / "bg_two.gds"}, figures)
 
 
 def test_layout_section_missing_figure_fails(tmp_path):
     small_gds(tmp_path, "bg_one", 40.0, 20.0)
     with pytest.raises(datasheet.DatasheetError, match="bg_one: .*no bg_one.wiring_fF"):
-        datasheet.layout_section(["bg_one"], str(tmp_path / "{cell}.gds"), {"bg_one.area_um2": 800.0})
+        datasheet.layout_section({"bg_one": tmp_path / "bg_one.gds"}, {"bg_one.area_um2": 800.0})
 
 
 def test_layout_pictures_of_an_empty_cell_fail(tmp_path):

@@ -131,3 +131,25 @@ def test_missing_nodeset_refuses_the_bench(monkeypatch, tmp_path):
     monkeypatch.setattr(benches.kit, "ROOT", tmp_path)
     with pytest.raises(benches.BenchError, match="does not exist"):
         benches.deck("dc", "", kit.corners()["tt"])
+
+
+def test_flat_spelling_joins_instance_and_net():
+    text = ".nodeset v(vref)=1.0 v(xdut.pg)=2.0 v(xdut.xamp.o1)=0.9\n+ v(xdut.xstartup.mkp_1)=1.3\n"
+    assert nodeset.flat(text) == (
+        ".nodeset v(vref)=1.0 v(xdut.pg)=2.0 v(xdut.xamp_o1)=0.9\n+ v(xdut.xstartup_mkp_1)=1.3\n"
+    )
+
+
+def test_for_netlist_keeps_the_committed_file_for_the_schematic(tmp_path):
+    schematic = ".subckt bg_amp VDD VSS tail x y pg\n.ends\n.subckt bandgap VDD VSS VREF\n.ends\n"
+    assert nodeset.for_netlist(schematic, tmp_path) == nodeset.COMMITTED
+    assert not (tmp_path / "flat.nodeset").exists()
+
+
+def test_for_netlist_respells_for_a_flat_extraction(tmp_path):
+    committed = tmp_path / "bandgap.nodeset"
+    committed.write_text(".nodeset v(xdut.xamp.d1)=0.8857\n")
+    found = nodeset.for_netlist(".subckt bandgap VDD VSS VREF\nR1 a b 1\n.ends\n", tmp_path, committed)
+    assert found.read_text() == ".nodeset v(xdut.xamp_d1)=0.8857\n"
+    with pytest.raises(nodeset.NodesetError, match="none.nodeset"):
+        nodeset.for_netlist(".subckt bandgap VDD\n.ends\n", tmp_path, tmp_path / "none.nodeset")

@@ -5,7 +5,6 @@ Xdut vdd 0 vref bandgap
 .include $ROOT/netlist/bandgap.nodeset
 CL vref 0 {cload}
 .control
-op
 ac dec 20 10 1meg
 meas ac gain find vdb(vref) at=1k
 let psrr = -gain

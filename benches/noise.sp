@@ -5,7 +5,6 @@ Xdut vdd 0 vref bandgap
 .include $ROOT/netlist/bandgap.nodeset
 CL vref 0 {cload}
 .control
-op
 * the last 1 keeps every element's density too, which desgap noise ranks
 noise v(vref) VDD lin 1 10k 10k 1
 setplot noise1

@@ -205,3 +205,34 @@ def test_large_via_array_takes_the_array_space():
     assert vias.count() == 25
     assert vias.space_check(devices.um(0.29)).is_empty()
     assert not vias.space_check(devices.um(0.295)).is_empty()
+
+
+def test_star_branches_meet_only_at_the_first_pin():
+    grid = Router((-3, -3, 15, 9))
+    root = Pin("y", "res/r1a", "Metal2", (0.0, -0.15, 6.0, 0.15))
+    force = pin("y", "mirror/y", "Metal3", 12.0, 6.0)
+    sense = pin("y", "amp/y", "Metal3", 12.0, 4.8)
+    routes = grid.route([Net("y", [root, force, sense], star=True)], matched=())
+    route = routes["y"]
+    assert len(route.paths) == 2
+    layout = devices.new_layout()
+    branches = []
+    for k, path in enumerate(route.paths):
+        cell = layout.create_cell(f"branch{k}")
+        grid.draw(cell, {"y": router.Route("y", 0.3, route.layers, [path])})
+        branches.append({name: metal(layout, cell, name) for name in ("Metal2", "Metal3")})
+    pin_box = db.Region(devices.box(0.0, -0.15, 6.0, 0.15))
+    for layer in ("Metal2", "Metal3"):
+        first = branches[0][layer] - pin_box
+        second = branches[1][layer] - pin_box
+        assert first.separation_check(second, devices.um(0.21)).is_empty(), layer
+        assert (first & second).is_empty(), layer
+
+
+def test_tree_joins_the_nearest_part_of_the_net():
+    grid = Router((-3, -3, 15, 9))
+    root = Pin("y", "res/r1a", "Metal2", (0.0, -0.15, 6.0, 0.15))
+    force = pin("y", "mirror/y", "Metal3", 12.0, 6.0)
+    sense = pin("y", "amp/y", "Metal3", 12.0, 4.8)
+    tree = grid.route([Net("y", [root, force, sense])], matched=())["y"]
+    assert tree.length(0.6) < 20.0

@@ -80,10 +80,14 @@ class Pin:
 
 @dataclass
 class Net:
+    """A net to route. A star net joins every other pin to its first pin alone, each branch apart from
+    the others, so a pin that only senses sees the first pin's voltage and none of the others' drops."""
+
     name: str
     pins: list
     width: float = 0.30
     layers: tuple = ("Metal2", "Metal3")
+    star: bool = False
 
 
 @dataclass
@@ -260,6 +264,8 @@ class Router:
             access.append((pin, nodes, via))
 
         first, nodes, via = access[0]
+        if net.star:
+            return self._star(net, route, access, blocked)
         tree = set(nodes)
         rooted = set(nodes) if via is not None else set()
         waiting = access[1:]
@@ -275,6 +281,38 @@ class Router:
                 rooted.discard(path[-1])
                 route.pin_vias.append((access[0][2], path[-1], first))
         return route
+
+    def _star(self, net, route, access, blocked):
+        """Each pin in the given order by a branch of its own to the first pin, spaced from earlier branches."""
+        first, root, root_via = access[0]
+        blocked = [grid.copy() for grid in blocked]
+        for pin, nodes, via in access[1:]:
+            # a branch keeps clear of the net's other pins too, or it would join them on its way
+            around = [grid.copy() for grid in blocked]
+            for other, _, _ in access[1:]:
+                if other is not pin and other.layer in net.layers:
+                    level = net.layers.index(other.layer)
+                    bloat = dbu(space(other.layer, _width(_box(other.box)), net.width)) + dbu(net.width) // 2
+                    self._mark(around[level], _box(other.box), bloat)
+            targets = {node for node in root if not around[node[0]][node[2], node[1]]}
+            if not targets:
+                raise RouteError(f"net {net.name}: earlier branches leave no node of its first pin {first.name} free")
+            path = self._search(net, [n for n in nodes if not around[n[0]][n[2], n[1]]] or nodes, targets, around, pin)
+            route.paths.append(path)
+            if via is not None:
+                route.pin_vias.append((via, path[0], pin))
+            if root_via is not None:
+                route.pin_vias.append((root_via, path[-1], first))
+            self._mark_branch(net, path, blocked)
+        return route
+
+    def _mark_branch(self, net, path, blocked):
+        """Block the nodes around a branch for the net's later branches, by the net's own space."""
+        half = dbu(net.width) // 2
+        branch = Route(net.name, net.width, net.layers, [path])
+        for layer, box in self.shapes(branch):
+            level = net.layers.index(layer)
+            self._mark(blocked[level], box, dbu(space(layer, net.width, net.width)) + half)
 
     def _gap(self, nodes, tree):
         xs = [n[1] for n in tree]
@@ -378,6 +416,10 @@ class Router:
         self._unclaim(short.net)
         blocked = [self._blocked(net, layer) for layer in net.layers]
         for index, path in enumerate(short.paths):
+            if net.star:
+                blocked = [self._blocked(net, layer) for layer in net.layers]
+                for other in short.paths[:index] + short.paths[index + 1 :]:
+                    self._mark_branch(net, other, blocked)
             detour = self._detour(path, height, blocked, short)
             if detour is not None:
                 short.paths[index] = detour

@@ -37,6 +37,10 @@ METAL4 = (50, 0)
 METAL5 = (67, 0)
 METAL5_LABEL = (67, 25)
 
+# Nets that carry a branch current are stars from the pin where the reference is defined: the
+# amplifier then senses x at Q1 and y at R1, and VREF leaves from R2, with no wire drop between
+STARS = {"x": "bg_npn/Q1", "y": "bg_res/r1a", "VREF": "bg_res/r2a"}
+
 # ports that the top cell joins by straps over the cell's ring, never as a routed pin
 STRAPPED = {"bg_npn": {"VSS"}, "bg_res": {"VSS"}}
 
@@ -285,12 +289,17 @@ def draw(layout, drawn):
     nets = []
     for net, net_pins in sorted(pins.items()):
         supply = net in ("VDD", "VSS")
+        if net in STARS:
+            net_pins = sorted(net_pins, key=lambda pin: pin.name != STARS[net])
+            if net_pins[0].name != STARS[net]:
+                raise FloorplanError(f"net {net} has no pin {STARS[net]} to start its star from")
         nets.append(
             Net(
                 net,
                 net_pins,
                 width=SUPPLY_WIDTH if supply else SIGNAL_WIDTH,
                 layers=SUPPLY_LAYERS if supply else SIGNAL_LAYERS,
+                star=net in STARS,
             )
         )
     routes = grid.route(nets)

@@ -23,6 +23,7 @@ Only a last signoff line of SIGNOFF PASS means signed off. SIGNOFF OPEN means th
 | `desgap netlist --out DIR` | designs/bandgap.json | DIR/bandgap.spice, one schematic a drawn cell (DIR/bg_npn.spice and the others), and DIR/bandgap.nodeset, the block's operating point at tt and 27 C |
 | `desgap noise` | the block netlist | build/bandgap/noise.json, the contributor ranking at 10 kHz and 125 C |
 | `desgap layout --out DIR` | designs/bandgap.json | DIR/CELL.gds for every drawn cell and for the top cell bandgap, DIR/CELL.rings.json, the rings that the guard ring check expects, and DIR/bandgap.routes.json, each route's length and the npn array's VSS return resistance |
+| `make schematic-values` | the schematics, signoff's benches | doc/bandgap.schematic.csv, every row at every corner on the schematic, for the datasheet |
 | `make extracted` | build/gds/bandgap.gds | build/extracted/bandgap.simulated.spice, signoff's extraction of the top cell without its shorted dummies |
 | `desgap rules` | build/gds | build/rules, the own guard ring check of every cell and every MOS group, in each cell's file and again in bandgap.gds |
 | `desgap datasheet` | designs/bandgap.json and the reports above, signoff's spec values | doc/bandgap.rst |
@@ -41,7 +42,7 @@ Only a last signoff line of SIGNOFF PASS means signed off. SIGNOFF OPEN means th
 | stb | command, `python3 -m desgap.cli stb` | pm_deg, gm_db, ugf_hz |
 | startup | deck, benches/startup.sp | settle_us, vref_end |
 
-The ac and noise benches are decks that `desgap bench` runs for signoff as commands, with signoff's header and cells. Away from 27 C, `desgap bench`, the stb command and the sizing's own runs first sweep the block in temperature from the 27 C nodeset to the run's temperature, and start the run from every node of the last point of that sweep. From the 27 C nodeset alone, gmin stepping failed at -40 C at five of the eight corners once the cells were drawn, while a sweep follows the point and the first Newton iteration from its end converges. In two runs of `signoff sim signoff/bandgap.toml ac --schematic`, one from the 27 C nodeset and one carried, the cases that converged both ways gave the same psrr_db to 0.001 dB (tslow_pfast and sf at -40 C, tt at 125 C).
+The ac and noise benches are decks that `desgap bench` runs for signoff as commands, with signoff's header and cells. Away from 27 C, `desgap bench`, the stb command and the sizing's own runs first sweep the block in temperature from the 27 C nodeset to the run's temperature, and start the run from every node of the last point of that sweep. From the 27 C nodeset alone, gmin stepping failed at -40 C at five of the eight corners once the cells were drawn, while a sweep follows the point and the first Newton iteration from its end converges. In two runs of `signoff sim signoff/bandgap.toml ac --schematic`, one from the 27 C nodeset and one carried, the cases that converged both ways gave the same psrr_db to 0.001 dB (tslow_pfast and sf at -40 C, tt at 125 C). On the flat extracted netlist the commands respell the nodeset's nets as the extraction names them (xamp.o1 becomes xamp_o1), as signoff does for the deck benches. With the schematic's spelling every net started at zero, and the noise deck at tt took 27 s in gmin stepping, against 2.1 s respelled, with the same vn_nv of 217.242 nV/rtHz (one folder of signoff's noise run on the first routed layout, run again by hand).
 
 The stb command reads the netlist that signoff gives it, flattens the project's subcircuits, moves the gate of every PMOS on pg to a node of its own (except a device with either diffusion on pg, or on a piece pg__N of an extracted net) and runs Tian's two injections between the two nodes. It names the loop's sign at DC and fails when the loop is positive there, when pg or the gates are missing, or when a run fails. The startup bench ramps VDD from 0 V with every node at 0 V and prints 80 when vref has not settled within 1 % by the end of its 80 us run or ends outside 0.9 V to 1.4 V.
 

@@ -90,6 +90,8 @@ desgap/layout/router.py routes a net on a grid of 0.6 um tracks over two layers,
 
 A grid node is free for a net when a line of the net's width there keeps the kit's space from every shape of another net, with the wide-line rules of Metal2 to Metal5: 0.24 um beside a line wider than 0.39 um, and 0.6 um beside one wider than 10 um, with every parallel run taken as long enough. A shape at exactly that space is legal. The pitch may not exceed the line width plus twice the least space, so that a shape between two nodes always blocks one of them. A via array of more than three rows and three columns takes the array space of 0.29 um.
 
+x, y and VREF carry branch currents, so each is a star from the pin where its voltage is defined: Q1's bus for x, the top of R1 for y and the top of R2 for VREF. Every other pin gets a branch of its own to that pin, kept at the net's own space from the other branches and pins, so the amplifier senses x and y at the devices and VREF leaves from R2 with no wire drop of the branch current in between. On the first routed layout, where y was a tree joined near the mirror, the extracted block had 17.9 ppm/C at tt and 45.3 ppm/C at tfast_pslow, and with the stars 11.8 ppm/C and 36.2 ppm/C (`signoff sim signoff/bandgap.toml dc`, one corner at a time).
+
 x and y are a matched pair. Once both are routed, the shorter one gets a detour on its other layer, as long as the difference rounded to two tracks, so both run on Metal2 and Metal3 with lengths equal within one pitch. A net that can't be routed fails with the net, the pin and the shape that blocks it nearest the goal, and nothing is drawn.
 
 ## Extracted netlist

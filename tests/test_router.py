@@ -207,13 +207,17 @@ def test_large_via_array_takes_the_array_space():
     assert not vias.space_check(devices.um(0.295)).is_empty()
 
 
-def test_star_branches_meet_only_at_the_first_pin():
+def star_case(star):
+    """A bus pin and two pins far off it, one above the other: a tree would join them there."""
     grid = Router((-3, -3, 15, 9))
     root = Pin("y", "res/r1a", "Metal2", (0.0, -0.15, 6.0, 0.15))
     force = pin("y", "mirror/y", "Metal3", 12.0, 6.0)
     sense = pin("y", "amp/y", "Metal3", 12.0, 4.8)
-    routes = grid.route([Net("y", [root, force, sense], star=True)], matched=())
-    route = routes["y"]
+    return grid, grid.route([Net("y", [root, force, sense], star=star)], matched=())["y"]
+
+
+def test_star_branches_meet_only_at_the_first_pin():
+    grid, route = star_case(True)
     assert len(route.paths) == 2
     layout = devices.new_layout()
     branches = []
@@ -230,9 +234,6 @@ def test_star_branches_meet_only_at_the_first_pin():
 
 
 def test_tree_joins_the_nearest_part_of_the_net():
-    grid = Router((-3, -3, 15, 9))
-    root = Pin("y", "res/r1a", "Metal2", (0.0, -0.15, 6.0, 0.15))
-    force = pin("y", "mirror/y", "Metal3", 12.0, 6.0)
-    sense = pin("y", "amp/y", "Metal3", 12.0, 4.8)
-    tree = grid.route([Net("y", [root, force, sense])], matched=())["y"]
-    assert tree.length(0.6) < 20.0
+    _, star = star_case(True)
+    _, tree = star_case(False)
+    assert tree.length(0.6) < star.length(0.6)

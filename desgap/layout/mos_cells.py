@@ -8,13 +8,6 @@ from desgap.layout.devices import pcell, rect, square, um
 from desgap.layout.mos import DUMMY as D
 from desgap.layout.mos import Block, Cell, Group, LayoutError, Row, instances, microns
 
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-TOP_VIA1 = (125, 0)
-TOP_METAL1 = (126, 0)
-
 VIA = 0.19
 PAD = 0.50
 TOP_VIA = 0.42
@@ -63,24 +56,24 @@ def capacitor(layout, members):
     for column, row in places:
         x, y = column * pitch_x, row * pitch_y
         if (column + 1, row) in places:
-            rect(cell, TOP_METAL1, x + width - inset - 1, y + inset, x + pitch_x + inset + 1, y + inset + TOP_METAL)
+            rect(cell, L.TOP_METAL1, x + width - inset - 1, y + inset, x + pitch_x + inset + 1, y + inset + TOP_METAL)
         if (column, row + 1) in places:
-            rect(cell, TOP_METAL1, x + inset, y + length - inset - 1, x + inset + TOP_METAL, y + pitch_y + inset + 1)
+            rect(cell, L.TOP_METAL1, x + inset, y + length - inset - 1, x + inset + TOP_METAL, y + pitch_y + inset + 1)
 
     # bottom plate: a Metal5 tab below the first unit, stacked down to Metal3
     x = 2.5
-    rect(cell, METAL5, x - 0.5, -PLATE_MARGIN - 1.6, x + 0.5, -PLATE_MARGIN + 0.1)
-    _stack(cell, x, -PLATE_MARGIN - 1.0, [(VIA4, METAL4), (VIA3, L.METAL3)])
-    square(cell, METAL5, x, -PLATE_MARGIN - 1.0, PAD)
+    rect(cell, L.METAL5, x - 0.5, -PLATE_MARGIN - 1.6, x + 0.5, -PLATE_MARGIN + 0.1)
+    _stack(cell, x, -PLATE_MARGIN - 1.0, [(L.VIA4, L.METAL4), (L.VIA3, L.METAL3)])
+    square(cell, L.METAL5, x, -PLATE_MARGIN - 1.0, PAD)
     pins = [(bottom, x, -PLATE_MARGIN - 1.0, L.METAL3)]
 
     # top plate: a TopMetal1 tab out past the plate to a Metal5 island
     x = width - 3.0
     island = -PLATE_MARGIN - 2.4
-    rect(cell, TOP_METAL1, x - TOP_METAL / 2, island - 0.8, x + TOP_METAL / 2, 1.0)
-    rect(cell, METAL5, x - 0.5, island - 0.5, x + 0.5, island + 0.5)
-    square(cell, TOP_VIA1, x, island, TOP_VIA)
-    _stack(cell, x, island, [(VIA4, METAL4), (VIA3, L.METAL3)])
+    rect(cell, L.TOP_METAL1, x - TOP_METAL / 2, island - 0.8, x + TOP_METAL / 2, 1.0)
+    rect(cell, L.METAL5, x - 0.5, island - 0.5, x + 0.5, island + 0.5)
+    square(cell, L.TOP_VIA1, x, island, TOP_VIA)
+    _stack(cell, x, island, [(L.VIA4, L.METAL4), (L.VIA3, L.METAL3)])
     pins.append((top, x, island, L.METAL3))
     return _block(name, cell, pins)
 

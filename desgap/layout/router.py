@@ -5,21 +5,16 @@ from dataclasses import dataclass, field
 import klayout.db as db
 import numpy
 
+from desgap.layout import layers as L
 from desgap.layout.devices import DBU
 
-METALS = {
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "Metal3": (30, 0),
-    "Metal4": (50, 0),
-    "Metal5": (67, 0),
-}
+METALS = {"Metal1": L.METAL1, "Metal2": L.METAL2, "Metal3": L.METAL3, "Metal4": L.METAL4, "Metal5": L.METAL5}
 ORDER = list(METALS)
 VIAS = {
-    ("Metal1", "Metal2"): (19, 0),
-    ("Metal2", "Metal3"): (29, 0),
-    ("Metal3", "Metal4"): (49, 0),
-    ("Metal4", "Metal5"): (66, 0),
+    ("Metal1", "Metal2"): L.VIA1,
+    ("Metal2", "Metal3"): L.VIA2,
+    ("Metal3", "Metal4"): L.VIA3,
+    ("Metal4", "Metal5"): L.VIA4,
 }
 
 # kit rules in um: Metal2 to Metal5 share them, Metal1 has its own

@@ -30,13 +30,6 @@ STACK_PAD = 0.60
 STACK_PITCH = 2.0
 VIA = 0.19
 
-VIA1 = (19, 0)
-VIA2 = (29, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-METAL5 = (67, 0)
-METAL5_LABEL = (67, 25)
-
 # Nets that carry a branch current are stars from the pin where the reference is defined: the
 # amplifier then senses x at Q1 and y at R1, and VREF leaves from R2, with no wire drop between
 STARS = {"x": "bg_npn/Q1", "y": "bg_res/r1a", "VREF": "bg_res/r2a"}
@@ -164,7 +157,7 @@ def _stack(cell, x, y):
     """Metal1 up to Metal4 at one point, a square pad on Metal2 and Metal3."""
     layout = cell.layout()
     half, via = um(STACK_PAD) // 2, um(VIA) // 2
-    for spec in (VIA1, VIA2, VIA3):
+    for spec in (L.VIA1, L.VIA2, L.VIA3):
         cell.shapes(layout.layer(*spec)).insert(db.Box(x - via, y - via, x + via, y + via))
     for spec in (L.METAL2, L.METAL3):
         cell.shapes(layout.layer(*spec)).insert(db.Box(x - half, y - half, x + half, y + half))
@@ -199,7 +192,7 @@ def strap(cell, side, avoid):
         if vertical
         else db.Box(side.left, centre - width, side.right, centre + width)
     )
-    cell.shapes(layout.layer(*METAL4)).insert(box)
+    cell.shapes(layout.layer(*L.METAL4)).insert(box)
     return box, pads
 
 
@@ -271,9 +264,9 @@ def draw(layout, drawn):
         x, y, size = places[port]
         metal = "Metal3" if port == "VREF" else "Metal5"
         box = db.Box(x - size // 2, y, x + size // 2, y + size)
-        spec = L.METAL3 if metal == "Metal3" else METAL5
+        spec = L.METAL3 if metal == "Metal3" else L.METAL5
         top.shapes(layout.layer(*spec)).insert(box)
-        text = L.METAL3_LABEL if metal == "Metal3" else METAL5_LABEL
+        text = L.METAL3_LABEL if metal == "Metal3" else L.METAL5_LABEL
         label(top, text, port, (box.left + box.right) / 2 * DBU, (box.bottom + box.top) / 2 * DBU)
         pins.setdefault(port, []).append(Pin(port, f"{NAME}/{port}", metal, _um(box)))
         extra.append((metal, box, f"{NAME}/{port} pad", port))

@@ -42,7 +42,7 @@ Only a last signoff line of SIGNOFF PASS means signed off. SIGNOFF OPEN means th
 | stb | command, `python3 -m desgap.cli stb` | pm_deg, gm_db, ugf_hz |
 | startup | deck, benches/startup.sp | settle_us, vref_end |
 
-The ac and noise benches are decks that `desgap bench` runs for signoff as commands, with signoff's header and cells. Away from 27 C, `desgap bench`, the stb command and the sizing's own runs first sweep the block in temperature from the 27 C nodeset to the run's temperature, and start the run from every node of the last point of that sweep. From the 27 C nodeset alone, gmin stepping failed at -40 C at five of the eight corners once the cells were drawn, while a sweep follows the point and the first Newton iteration from its end converges. In two runs of `signoff sim signoff/bandgap.toml ac --schematic`, one from the 27 C nodeset and one carried, the cases that converged both ways gave the same psrr_db to 0.001 dB (tslow_pfast and sf at -40 C, tt at 125 C). On the flat extracted netlist the commands respell the nodeset's nets as the extraction names them (xamp.o1 becomes xamp_o1), as signoff does for the deck benches. With the schematic's spelling every net started at zero, and the noise deck at tt took 27 s in gmin stepping, against 2.1 s respelled, with the same vn_nv of 217.242 nV/rtHz (one folder of signoff's noise run on the first routed layout, run again by hand).
+The ac and noise benches are decks that `desgap bench` runs for signoff as commands, with signoff's header and cells. Away from 27 C, `desgap bench`, the stb command and the sizing's own runs first sweep the block in temperature from the 27 C nodeset to the run's temperature, and start the run from every node of the last point of that sweep. From the 27 C nodeset alone, gmin stepping failed at -40 C at five of the eight corners once the cells were drawn, while a sweep follows the point and the first Newton iteration from its end converges. In two runs of `signoff sim signoff/bandgap.toml ac --schematic`, one from the 27 C nodeset and one carried, the cases that converged both ways gave the same psrr_db to 0.001 dB (tslow_pfast and sf at -40 C, tt at 125 C). On the flat extracted netlist the commands respell the nodeset's nets as the extraction names them (xamp.o1 becomes xamp_o1), as signoff does for the deck benches. With the schematic's spelling every net started at zero, and the noise deck at tt took 27 s in gmin stepping, against 2.1 s respelled, with the same vn_nv of 217.242 nV/rtHz (the deck of one run of signoff's noise bench on the first routed layout, run again alone in its folder with ngspice).
 
 The stb command reads the netlist that signoff gives it, flattens the project's subcircuits, moves the gate of every PMOS on pg to a node of its own (except a device with either diffusion on pg, or on a piece pg__N of an extracted net) and runs Tian's two injections between the two nodes. It names the loop's sign at DC and fails when the loop is positive there, when pg or the gates are missing, or when a run fails. The startup bench ramps VDD from 0 V with every node at 0 V and prints 80 when vref has not settled within 1 % by the end of its 80 us run or ends outside 0.9 V to 1.4 V.
 
@@ -61,6 +61,7 @@ A run fails, naming its run folder and the first bad line of its log, when ngspi
 | bg_mirror | MA, MB, MC, MR and the tail units MT in two fingers each, interleaved over two rows about one centroid, dummies at the row ends, one NWell with an ntap ring on VDD | VDD, pg, x, y, vref, tail |
 | bg_amp | the input pair as a quad over two rows (MP1 MP2 MP2 MP1 above MP2 MP1 MP1 MP2) in an NWell with an ntap ring on VDD, the loads and the second stage interleaved about one centroid with the compensation capacitor inside a ptap ring on VSS | VDD, VSS, tail, x, y, pg |
 | bg_startup | the copies MK and MM interleaved with MS3 and MSB in an NWell with an ntap ring on VDD, each pull-up device MKP in a well of its own whose ring is tied to its source, and the sense devices, RS and CS inside a ptap ring on VSS | VDD, VSS, pg, VREF, tail |
+| bandgap | the five cells above, placed by the floorplan and wired by the block's own router, with VSS straps over the array rings and a pad for each port | VDD, VSS, VREF |
 
 designs/bandgap.json holds n, R1, R2/R1 and every device size, written by `desgap size`.
 
@@ -96,4 +97,4 @@ x and y are a matched pair. Once both are routed, the shorter one gets a detour 
 
 ## Extracted netlist
 
-signoff simulates the netlist that `extracted` names in signoff/bandgap.toml. `make extracted` runs signoff's own Magic extraction of bandgap with "rc" parasitics and drops every subcircuit instance whose terminals all lie on one net, the drawn dummies, which LVS drops as well. Such a device carries no current, but a shorted npn13G2 with the kit's self-heating drives ngspice into gmin stepping. The dc deck at tt took 69 s with the 108 shorted devices and 19 s without them, and gave the same tc_ppm of 17.9455 both ways (the deck of signoff's dc run at tt on the first routed layout, run again by hand in one folder). signoff still checks that this netlist matches the schematic and holds at least half of its own extraction's capacitance.
+signoff simulates the netlist that `extracted` names in signoff/bandgap.toml. `make extracted` runs signoff's own Magic extraction of bandgap with "rc" parasitics and drops every subcircuit instance whose terminals all lie on one net, the drawn dummies, which LVS drops as well. Such a device carries no current, but a shorted npn13G2 with the kit's self-heating drives ngspice into gmin stepping. The dc deck at tt took 69 s with the 108 shorted devices and 19 s without them, and gave the same tc_ppm of 17.9455 both ways (the deck of signoff's dc run at tt on the first routed layout, run again alone in its folder with ngspice). signoff still checks that this netlist matches the schematic and holds at least half of its own extraction's capacitance.

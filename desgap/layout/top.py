@@ -110,8 +110,8 @@ def _snap_up(value, phase, pitch):
 def floorplan(cells):
     """Placements of the five cells, their pins on the router's tracks.
 
-    The start-up stands in a column of its own, mirrored so its spines face the channel, with the
-    resistor array under it; the npn array, mirror and amplifier stack on the channel's other side.
+    The start-up stands in a column of its own, mirrored so its spines face the channel, over the
+    resistor array; the npn array, mirror and amplifier stack up on the channel's other side.
     """
     pitch = um(PITCH)
     channel, gap = um(CHANNEL), um(GAP)
@@ -123,33 +123,43 @@ def floorplan(cells):
     def spine_phase(name, sign=1):
         return _phase([sign * (b.left + b.right) // 2 for b in routed(name, "Metal3")], pitch, name)
 
-    def bus_phase(name):
-        return _phase([(b.bottom + b.top) // 2 for b in routed(name, "Metal2")], pitch, name)
+    def bus_phase(name, sign=1):
+        return _phase([sign * (b.bottom + b.top) // 2 for b in routed(name, "Metal2")], pitch, name)
+
+    def row(name, port):
+        boxes = [b for found, m, b in shapes[name] if found == port and m == "Metal2"]
+        if len(boxes) != 1:
+            raise FloorplanError(f"{name}: {len(boxes)} Metal2 pins {port}, not one")
+        return (boxes[0].bottom + boxes[0].top) // 2
 
     trans = {}
     res = cells["bg_res"].bbox()
     startup = cells["bg_startup"].bbox()
-    left_width = max(startup.width(), res.width())
-
-    # left column: the resistor array under the mirrored start-up, both against the channel
-    dx = left_width - res.right
-    dy = _snap_up(-res.bottom, bus_phase("bg_res"), pitch)
-    trans["bg_res"] = db.Trans(0, False, dx, dy)
-    dx = _snap_up(left_width + startup.left, spine_phase("bg_startup", -1), pitch)
-    dy = dy + res.top + gap - startup.bottom
-    trans["bg_startup"] = db.Trans(db.Trans.M90, dx, dy)
-
-    # right column: npn array, mirror, amplifier
-    x_right = left_width + channel
     npn = cells["bg_npn"].bbox()
-    dy = _snap_up(-npn.bottom, bus_phase("bg_npn"), pitch)
-    trans["bg_npn"] = db.Trans(x_right - npn.left, dy)
-    bottom = dy + npn.top + gap
+    left_width = max(startup.width(), res.width())
+    x_right = left_width + channel
+
+    # The npn array is flipped so its buses face the bottom of the block, and the resistor array is
+    # flipped too and set beside it with R1's foot on Q2's bus row and R2's on Q3's, so e2 and e3 run
+    # straight along Metal2 with no via. Their wires lie in series with R1 and R2, and the extraction
+    # gives wires to an npn13G2 no resistance, so no simulated row would show a drop there.
+    dy = _snap_up(npn.top, bus_phase("bg_npn", -1), pitch)
+    trans["bg_npn"] = db.Trans(db.Trans.M0, x_right - npn.left, dy)
+    foot = dy - row("bg_npn", "Q2")
+    if row("bg_res", "r2b") - row("bg_res", "r1b") != row("bg_npn", "Q3") - row("bg_npn", "Q2"):
+        raise FloorplanError("bg_res: r1b and r2b are not as far apart as Q2 and Q3")
+    res_dy = foot + row("bg_res", "r1b")
+    trans["bg_res"] = db.Trans(db.Trans.M0, left_width - res.right, res_dy)
+    bottom = dy - npn.bottom + gap
     for name in ("bg_mirror", "bg_amp"):
         box = cells[name].bbox()
         dx = _snap_up(x_right - box.left, spine_phase(name), pitch)
         trans[name] = db.Trans(dx, bottom - box.bottom)
         bottom += box.height() + gap
+
+    # the start-up, mirrored so its spines face the channel, above the resistor array
+    dx = _snap_up(left_width + startup.left, spine_phase("bg_startup", -1), pitch)
+    trans["bg_startup"] = db.Trans(db.Trans.M90, dx, res_dy - res.bottom + gap - startup.bottom)
     return trans, shapes
 
 
@@ -240,6 +250,12 @@ def draw(layout, drawn):
         item = placed[name]
         ring = next(r for r in drawn[name][1] if "outer" in r)
         metal2 = db.Region(item.cell.begin_shapes_rec(layout.layer(*L.METAL2))).transformed(item.trans)
+
+        # no stack on the rows of the Metal2 pins, which e2 and e3 reach straight across the ring
+        block = top.bbox()
+        for pin in (p for found in pins.values() for p in found if p.layer == "Metal2"):
+            low, high = um(pin.box[1]), um(pin.box[3])
+            metal2.insert(db.Box(block.left, low, block.right, high))
         for side in sides:
             box, pads = strap(top, _ring_side(item, ring, side), metal2)
             stacks[name] = stacks.get(name, 0) + len(pads)

@@ -75,7 +75,7 @@ A device fails with its name when a finger is off the 10 nm grid or under 0.3 um
 
 ## Top cell
 
-desgap/layout/top.py places the five cells and wires them with the block's own router. The start-up stands in a column on the left, mirrored so that its spines face a 16 um routing channel, with the resistor array under it. The npn array, the mirror and the amplifier stack up on the channel's right, so pg, x, y, tail and vref cross only the channel and the mirror sits between the arrays and the amplifier. Each cell moves by less than 0.6 um from its place in that plan, so that its pins lie on the router's tracks.
+desgap/layout/top.py places the five cells and wires them with the block's own router. The start-up stands in a column on the left, mirrored so that its spines face a 16 um routing channel, over the resistor array. The npn array, the mirror and the amplifier stack up on the channel's right, so pg, x, y, tail and vref cross only the channel and the mirror sits between the arrays and the amplifier. The npn and resistor arrays are both flipped upside down, with the foot of R1 on the row of Q2's bus and the foot of R2 on Q3's, so e2 and e3 run straight along Metal2 from one array to the other with no via, 24.6 um each. Those wires lie in series with R1 and R2, and Magic gives the wires to an npn13G2 no resistance, so no simulated row would show their drop. Each cell moves by less than 0.6 um from its place in that plan, so that its pins lie on the router's tracks. No via stack of the VSS straps sits on a row of a Metal2 pin.
 
 | Port | Pad |
 |---|---|

@@ -237,3 +237,18 @@ def test_tree_joins_the_nearest_part_of_the_net():
     _, star = star_case(True)
     _, tree = star_case(False)
     assert tree.length(0.6) < star.length(0.6)
+
+
+def test_via_arrays_of_turns_side_by_side_share_one_lattice():
+    grid = Router((-3, -3, 12, 12))
+    a = Pin("VSS", "VSS/a", "Metal4", (-1.2, -1.2, 1.2, 1.2))
+    b = Pin("VSS", "VSS/b", "Metal4", (7.2, 0.0, 9.6, 2.4))
+    grid.add_obstacle("Metal4", (2.0, -3.0, 5.5, 3.0), "block")
+    routes = grid.route([Net("VSS", [a, b], width=2.4, layers=("Metal4", "Metal5"))])
+    assert routes["VSS"].vias() >= 2
+    layout, cell = drawn(grid, routes)
+    vias = db.Region(cell.begin_shapes_rec(layout.layer(*router.VIAS[("Metal4", "Metal5")])))
+    merged = vias.merged()
+    assert merged.count() == vias.count() > 0
+    assert all(p.bbox().width() == p.bbox().height() == devices.um(0.19) for p in merged.each())
+    assert merged.space_check(devices.um(0.29)).is_empty()

@@ -490,12 +490,14 @@ class Router:
             for layer, region in merged.items():
                 cell.shapes(layout.layer(*METALS[layer])).insert(region.merged())
             half = dbu(route.width) // 2
+            spec = VIAS[tuple(sorted(route.layers, key=ORDER.index))]
+            turns = db.Region()
             for path in route.paths:
                 for a, b in zip(path, path[1:]):
                     if a[0] != b[0]:
                         x, y = self.point(a)
-                        spec = VIAS[tuple(sorted(route.layers, key=ORDER.index))]
-                        _via_array(cell, spec, db.Box(x - half, y - half, x + half, y + half), VIA_ENDCAP)
+                        turns.insert(db.Box(x - half, y - half, x + half, y + half))
+            _via_arrays(cell, spec, [piece.bbox() for piece in turns.each()], VIA_ENDCAP)
             for spec, node, pin in route.pin_vias:
                 x, y = self.point(node)
                 overlap = db.Box(x - half, y - half, x + half, y + half) & _box(pin.box)
@@ -528,6 +530,22 @@ def via_places(box, margin, long_margin=None):
 def via_count(box, margin, long_margin=None):
     xs, ys = via_places(box, margin, long_margin)
     return len(xs) * len(ys)
+
+
+def _via_arrays(cell, spec, boxes, margin):
+    """The via array of each box in turn, leaving out each via that would come nearer than the array
+    space to one already placed, so the arrays of turns a track or two apart never overlap."""
+    size, reach = dbu(VIA), dbu(VIA) + dbu(ARRAY_SPACE)
+    placed = []
+    layer = cell.layout().layer(*spec)
+    for box in sorted(boxes, key=lambda b: (b.left, b.bottom)):
+        xs, ys = via_places(box, margin)
+        for x in xs:
+            for y in ys:
+                if any(abs(x - px) < reach and abs(y - py) < reach for px, py in placed):
+                    continue
+                placed.append((x, y))
+                cell.shapes(layer).insert(db.Box(x, y, x + size, y + size))
 
 
 def _via_array(cell, spec, box, margin, long_margin=None):

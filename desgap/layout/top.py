@@ -298,6 +298,9 @@ def draw(layout, drawn):
     nets = []
     for net, net_pins in sorted(pins.items()):
         supply = net in ("VDD", "VSS")
+        if supply:
+            # the tree grows from the pad, so the nearest straps join the pad itself
+            net_pins = sorted(net_pins, key=lambda pin: pin.name != f"{NAME}/{net}")
         if net in STARS:
             net_pins = sorted(net_pins, key=lambda pin: pin.name != STARS[net])
             if net_pins[0].name != STARS[net]:

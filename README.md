@@ -83,7 +83,7 @@ desgap/layout/top.py places the five cells and wires them with the block's own r
 | VSS | 6 um square on Metal5, bottom edge under the npn array |
 | VREF | 2 um square on Metal3, bottom edge under the channel |
 
-VDD and VSS are 2.4 um lines on Metal4 and Metal5. They reach the Metal3 spines of the MOS cells through a column of Via3 cuts, and the ptap rings of the npn and resistor arrays through Metal4 straps over the ring sides, each tied to the ring's Metal1 by a via stack every 2 um. The npn array's return current thus leaves over 126 stacks and the shortest route to the VSS pad. Magic gives the wires to an npn13G2 no resistance, so no extracted netlist holds that drop. `desgap layout` instead computes the resistance from the VSS pad to both npn straps through the drawn route, its via arrays and the stacks, with the typical sheet and via resistances of the kit's Magic extraction rules (0.088 ohm a square on Metal2 to Metal5, 9 ohm a cut), and writes it to build/gds/bandgap.routes.json.
+VDD and VSS are 2.4 um lines on Metal4 and Metal5. They reach the Metal3 spines of the MOS cells through a column of Via3 cuts, and the ptap rings of the npn and resistor arrays through Metal4 straps over the ring sides, each tied to the ring's Metal1 by a via stack every 2 um. The npn array's return current thus leaves over 122 stacks, and the supply trees grow from their pads, so the straps nearest the VSS pad join it directly. Magic gives the wires to an npn13G2 no resistance, so no extracted netlist holds that drop. `desgap layout` instead computes the resistance from the VSS pad to both npn straps through the drawn route, its via arrays and the stacks, with the typical sheet and via resistances of the kit's Magic extraction rules (0.088 ohm a square on Metal2 to Metal5, 9 ohm a cut), and writes it to build/gds/bandgap.routes.json.
 
 ## Router
 

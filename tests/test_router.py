@@ -168,13 +168,21 @@ def test_unmatched_pair_would_differ():
     assert abs(routes["x"].length(0.6) - routes["y"].length(0.6)) > 0.6
 
 
-def test_pin_below_the_layers_gets_a_via_array():
+def supply_vias(pins, lower):
+    """The vias above `lower` of a 2.4 um supply routed on Metal4 and Metal5 between two pins."""
     grid = Router((-3, -3, 9, 9))
+    routes = grid.route([Net("VDD", pins, width=2.4, layers=("Metal4", "Metal5"))])
+    layout, cell = drawn(grid, routes)
+    upper = router.ORDER[router.ORDER.index(lower) + 1]
+    vias = db.Region()
+    vias.insert(cell.begin_shapes_rec(layout.layer(*router.VIAS[(lower, upper)])))
+    return vias
+
+
+def test_pin_below_the_layers_gets_a_via_array():
     spine = Pin("VDD", "VDD/spine", "Metal3", (-0.15, -2.0, 0.15, 8.0))
     pad = Pin("VDD", "VDD/pad", "Metal4", (4.8, 1.8, 7.2, 4.2))
-    routes = grid.route([Net("VDD", [spine, pad], width=2.4, layers=("Metal4", "Metal5"))])
-    layout, cell = drawn(grid, routes)
-    vias = db.Region(cell.begin_shapes_rec(layout.layer(*router.VIAS[("Metal3", "Metal4")])))
+    vias = supply_vias([spine, pad], "Metal3")
     assert vias.count() == 6
     assert vias.bbox().width() == devices.um(0.19)
     assert (vias - db.Region(devices.box(-0.145, -2.0, 0.145, 8.0))).is_empty()
@@ -196,12 +204,9 @@ def test_bad_input_fails():
 
 
 def test_large_via_array_takes_the_array_space():
-    grid = Router((-3, -3, 9, 9))
     a = Pin("VDD", "VDD/a", "Metal4", (-1.2, -1.2, 1.2, 1.2))
     b = Pin("VDD", "VDD/b", "Metal5", (4.8, 4.8, 7.2, 7.2))
-    routes = grid.route([Net("VDD", [a, b], width=2.4, layers=("Metal4", "Metal5"))])
-    layout, cell = drawn(grid, routes)
-    vias = db.Region(cell.begin_shapes_rec(layout.layer(*router.VIAS[("Metal4", "Metal5")])))
+    vias = supply_vias([a, b], "Metal4")
     assert vias.count() == 25
     assert vias.space_check(devices.um(0.29)).is_empty()
     assert not vias.space_check(devices.um(0.295)).is_empty()

@@ -44,7 +44,7 @@ Findings of the first review
      - The plan's CI was about 128 core-minutes, 68 to 72 minutes on 2 cores, over the 60-minute limit.
      - blocks CI
      - A budget of 100 core-minutes, 80 us start-up runs, and tables and sizing search kept out of CI. Each issue that adds a bench times one extracted run of it.
-     - One schematic run of each bench at tt, timed through desgap.benches and desgap.spice on an 8-core development machine with four runs at once, took 9.3 s (dc), 0.8 s (ac), 0.8 s (noise) and 8.4 s (one mismatch sample of dc) before the loop issue. The full ``signoff run`` of this issue on that machine, shared with a test run, spent 12.6 core-minutes on the dc bench (48 runs with the 40 mismatch samples), 6.7 on ac, 6.0 on noise, 6.8 on stb (48 runs, at most 17.2 s each) and 10.8 on startup (96 runs, at most 8.3 s each), counted from the times of each run's files. That whole ``signoff run`` took 10.1 minutes of wall time and 43.3 core-minutes of user time, its three faults included, so with the unit tests (5.4 minutes on one core) and the build, CI comes to about 50 core-minutes, inside the budget of 100. With the MOS cells drawn, the ac and noise benches and the probe start every run away from 27 C from the point carried by a temperature sweep, and signoff holds five cells to DRC, LVS and extraction. A whole ``signoff run`` of that design on the same machine, alone, took 9.7 minutes of wall time and 48.4 core-minutes (user and system), its four faults included, and ``.ci/run`` on a clean clone took 16.7 minutes and 57.4 core-minutes, inside the budget of 100. With the top cell laid out, every row runs on the extracted block. The extracted netlist simulates without the 108 shorted dummy devices, whose npn13G2 units with self-heating drove every solve into gmin stepping (a dc run at tt took 69 s with them and 19 s without), and the commands respell the nodeset for the flat netlist. One extracted run of each bench at tt, 27 C and 1 pF, by ``signoff sim`` with the machine nearly idle, took 19.2 s (dc), 1.9 s (ac), 1.4 s (noise), 5.5 s (stb) and 14.6 s (startup, 1 us ramp), and one mismatch sample of dc 19.2 s. In ``.ci/run`` on a clean clone of the routed block, signoff spent 15.2 core-minutes on dc, 12.5 on ac, 12.4 on noise, 17.8 on stb and 27.7 on startup, 85.7 in all, counted from the times of each run's files. The runs at 125 C of ss_lv and tslow_pfast cost most, up to 107 s, because their operating point needs gmin stepping even from the point carried to 125 C. The start-up fault is cut from CI and runs at a release (``release = true``), because signoff runs its 96 transients one after another on one core, 21 minutes on the extracted block, which alone would take CI on two cores past 60 minutes. In CI, tests/test_faults.py still runs the patched schematic at ss_lv and -40 C and finds the block at zero current. That ``.ci/run`` took 22.0 minutes of wall time and 97.9 core-minutes (user and system) on the 8-core machine, which another CI run shared for its first ten minutes, inside the budget of 100.
+     - One schematic run of each bench at tt, timed through desgap.benches and desgap.spice on an 8-core development machine with four runs at once, took 9.3 s (dc), 0.8 s (ac), 0.8 s (noise) and 8.4 s (one mismatch sample of dc) before the loop issue. The full ``signoff run`` of this issue on that machine, shared with a test run, spent 12.6 core-minutes on the dc bench (48 runs with the 40 mismatch samples), 6.7 on ac, 6.0 on noise, 6.8 on stb (48 runs, at most 17.2 s each) and 10.8 on startup (96 runs, at most 8.3 s each), counted from the times of each run's files. That whole ``signoff run`` took 10.1 minutes of wall time and 43.3 core-minutes of user time, its three faults included, so with the unit tests (5.4 minutes on one core) and the build, CI comes to about 50 core-minutes, inside the budget of 100. With the MOS cells drawn, the ac and noise benches and the probe start every run away from 27 C from the point carried by a temperature sweep, and signoff holds five cells to DRC, LVS and extraction. A whole ``signoff run`` of that design on the same machine, alone, took 9.7 minutes of wall time and 48.4 core-minutes (user and system), its four faults included, and ``.ci/run`` on a clean clone took 16.7 minutes and 57.4 core-minutes, inside the budget of 100. With the top cell laid out, every row runs on the extracted block. The extracted netlist simulates without the 108 shorted dummy devices, whose npn13G2 units with self-heating drove every solve into gmin stepping (a dc run at tt took 69 s with them and 19 s without), and the commands respell the nodeset for the flat netlist. One extracted run of each bench at tt, 27 C and 1 pF, by ``signoff sim`` with the machine nearly idle, took 19.2 s (dc), 1.9 s (ac), 1.4 s (noise), 5.5 s (stb) and 14.6 s (startup, 1 us ramp), and one mismatch sample of dc 19.2 s. In ``.ci/run`` on a clean clone of the routed block (commit 956ae12), signoff spent 18.1 core-minutes on dc, 12.1 on ac, 11.8 on noise, 18.0 on stb and 23.0 on startup, 83.0 in all, counted from the times of each run's files. The runs at 125 C of ss_lv and tslow_pfast cost most, up to 102 s, because their operating point needs gmin stepping even from the point carried to 125 C. The start-up fault is cut from CI and runs at a release (``release = true``), because signoff runs its 96 transients one after another on one core, 21 minutes on the extracted block, which alone would take CI on two cores past 60 minutes. In CI, tests/test_faults.py still runs the patched schematic at ss_lv and -40 C and finds the block at zero current. That ``.ci/run`` took 20.0 minutes of wall time and 95.0 core-minutes (user and system) alone on the 8-core machine, inside the budget of 100.
    * - 7
      - The optimum R2/R1 runs from 5.90 to 6.25 where the npn13G2 and resistor corners cross, so a single drawn ratio reaches 33 ppm/C there, and a coarse unit step of 0.25 reaches 47 ppm/C.
      - risk of a missed row

@@ -1,4 +1,5 @@
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -20,7 +21,17 @@ def load_library():
             sys.path.insert(0, str(entry))
     # the kit's PCell code imports pya; klayout.db offers the same classes
     sys.modules.setdefault("pya", db)
-    import sg13g2_pycell_lib  # noqa: F401
+
+    # The library writes each PCell's preprocessed code to a file of a fixed name in the temporary
+    # folder and deletes it after loading, so two processes loading it at once delete each other's
+    # files. Each load therefore gets a temporary folder of its own.
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="desgap-pycells-") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401
+        finally:
+            tempfile.tempdir = shared
     lib = db.Library.library_by_name(LIBRARY)
     if lib is None:
         raise kit.KitError(f"the kit did not register the {LIBRARY} library")

@@ -4,7 +4,7 @@ desgap sizes and lays out low-noise bandgap references on IHP SG13G2. The first 
 
 ## Set-up
 
-The tools come from the machine: Python 3.11 with the klayout and numpy packages, ngspice, Magic, Netgen and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. The project also needs `signoff`, the sign-off command, which runs the kit's DRC and LVS, extracts parasitics and holds every testbench figure against the table. Every make target installs the package and its test tools with pip first, and again whenever pyproject.toml changes.
+The tools come from the machine: Python 3.11 with the klayout and numpy packages, ngspice, Magic, Netgen and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. The project also needs `signoff`, the sign-off command, which runs the kit's DRC and LVS, extracts parasitics and holds every testbench figure against the table. Every make target installs the package and its test tools with pip first, and again whenever pyproject.toml changes. desgap loads the kit's PCell library with a temporary folder of its own, because the library writes and deletes files of fixed names in the temporary folder, and two loads at once, such as signoff's two fault builds of the layout, then fail.
 
     make          # the main job: relations, gm/ID tables, sizing, then every netlist and layout
     make test     # unit tests, the own rule checks, then `signoff run signoff/bandgap.toml`, then signoff/pending

@@ -2,6 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
+from desgap import loop
+
 
 class ExtractionError(RuntimeError):
     pass
@@ -12,28 +14,15 @@ def _net(node):
     return node.split("__", 1)[0]
 
 
-def statements(text):
-    """The netlist's statements with their continuation lines joined, each with its first line number."""
-    found = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if line.startswith("+"):
-            if not found:
-                raise ExtractionError(f"line {number} continues nothing")
-            found[-1] = (found[-1][0], found[-1][1] + " " + line[1:].strip())
-        else:
-            found.append((number, line))
-    return found
-
-
-def shorted(statement):
+def shorted(line):
     """True for a subcircuit instance whose terminals are all on one net, such as a drawn dummy."""
-    words = statement.split()
-    if not words or words[0][0] not in "Xx":
+    if line[0] not in "Xx":
         return False
-    terminals = [w for w in words[1:] if "=" not in w][:-1]
-    if not terminals:
-        raise ExtractionError(f"instance {words[0]} has no terminals")
-    return len({_net(node) for node in terminals}) == 1
+    try:
+        device = loop.split_device(line)
+    except loop.LoopError as error:
+        raise ExtractionError(str(error)) from None
+    return len({_net(node) for node in device.nodes}) == 1
 
 
 def drop_shorted(text):
@@ -43,12 +32,16 @@ def drop_shorted(text):
     self-heating on has no defined temperature at zero power, so each shorted one drives ngspice
     into gmin stepping.
     """
+    try:
+        lines = loop.logical_lines(text)
+    except loop.LoopError as error:
+        raise ExtractionError(str(error)) from None
     kept, dropped = [], []
-    for _, statement in statements(text):
-        if shorted(statement):
-            dropped.append(statement.split()[0])
+    for line in lines:
+        if shorted(line):
+            dropped.append(line.split()[0])
         else:
-            kept.append(statement)
+            kept.append(line)
     if not any(line.lower().startswith(".subckt") for line in kept):
         raise ExtractionError("the netlist has no .subckt")
     return "\n".join(kept) + "\n", dropped

@@ -35,11 +35,11 @@ def test_a_device_between_two_nets_is_kept_whichever_terminal_differs():
 
 
 def test_garbled_netlists_fail():
-    with pytest.raises(ExtractionError, match="continues nothing"):
+    with pytest.raises(ExtractionError, match="nothing to continue"):
         drop_shorted("+ nx=1\n.subckt t a\n.ends\n")
     with pytest.raises(ExtractionError, match="no .subckt"):
         drop_shorted("X1 a a npn13g2\n")
-    with pytest.raises(ExtractionError, match="no terminals"):
+    with pytest.raises(ExtractionError, match="needs nodes and a model"):
         drop_shorted(".subckt t a\nX1 npn13g2\n.ends\n")
 
 

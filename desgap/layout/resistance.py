@@ -1,3 +1,4 @@
+import klayout.db as db
 import numpy
 
 from desgap.layout import router
@@ -25,11 +26,11 @@ def network(grid, route):
                 layer = route.layers[a[0]]
                 resistors.append((a, b, SHEET[layer] * grid.pitch / width))
             else:
-                cuts = router.via_count(router.db.Box(-half, -half, half, half), router.VIA_ENDCAP)
+                cuts = router.via_count(db.Box(-half, -half, half, half), router.VIA_ENDCAP)
                 resistors.append((a, b, CUT / cuts))
     for _, node, pin in route.pin_vias:
         x, y = grid.point(node)
-        overlap = router.db.Box(x - half, y - half, x + half, y + half) & router._box(pin.box)
+        overlap = db.Box(x - half, y - half, x + half, y + half) & router.as_box(pin.box)
         cuts = router.via_count(overlap, router.VIA_ENCLOSURE, router.VIA_ENDCAP)
         resistors.append((pin.name, node, CUT / cuts))
     return resistors
@@ -88,7 +89,7 @@ def pin_nodes(grid, route, pin):
     if pin.layer not in route.layers:
         raise ResistanceError(f"route of {route.net} does not reach {pin.name}")
     level = route.layers.index(pin.layer)
-    box = router._box(pin.box)
+    box = router.as_box(pin.box)
     found = set()
     for path in route.paths:
         for node in path:

@@ -134,7 +134,7 @@ class Router:
         """A shape that routes keep their space from; a shape of `net` is no obstacle to that net."""
         if layer not in METALS:
             raise RouteError(f"{owner}: {layer} is no routing metal")
-        self.obstacles.append(Obstacle(layer, _box(box), owner, net))
+        self.obstacles.append(Obstacle(layer, as_box(box), owner, net))
 
     def add_cell(self, layout, cell, trans, owner, pins=(), layers=ORDER[1:]):
         """Every metal shape of a placed cell, the shapes under its pins taken as the pins' nets."""
@@ -147,7 +147,7 @@ class Router:
             for polygon in region.each():
                 net = None
                 for pin in pins:
-                    if pin.layer == layer and polygon.touches(_box(pin.box)):
+                    if pin.layer == layer and polygon.touches(as_box(pin.box)):
                         net = pin.net
                 for piece in db.Region(polygon).decompose_trapezoids_to_region().each():
                     self.obstacles.append(Obstacle(layer, piece.bbox(), owner, net))
@@ -199,7 +199,7 @@ class Router:
             level, via = 0, VIAS[(pin.layer, net.layers[0])]
         else:
             raise RouteError(f"net {net.name}: pin {pin.name} is on {pin.layer}, out of reach of {net.layers}")
-        box = _box(pin.box)
+        box = as_box(pin.box)
         if via is None:
             inner = box
         else:
@@ -287,8 +287,8 @@ class Router:
             for other, _, _ in access[1:]:
                 if other is not pin and other.layer in net.layers:
                     level = net.layers.index(other.layer)
-                    bloat = dbu(space(other.layer, _width(_box(other.box)), net.width)) + dbu(net.width) // 2
-                    self._mark(around[level], _box(other.box), bloat)
+                    bloat = dbu(space(other.layer, _width(as_box(other.box)), net.width)) + dbu(net.width) // 2
+                    self._mark(around[level], as_box(other.box), bloat)
             targets = {node for node in root if not around[node[0]][node[2], node[1]]}
             if not targets:
                 raise RouteError(f"net {net.name}: earlier branches leave no node of its first pin {first.name} free")
@@ -389,7 +389,7 @@ class Router:
 
     def _walled(self, net, pin, blocked):
         level = net.layers.index(pin.layer) if pin.layer in net.layers else 0
-        box = _box(pin.box)
+        box = as_box(pin.box)
         centre = ((box.left + box.right) // 2, (box.bottom + box.top) // 2)
         i = min(max(round((centre[0] - self.x0) / self.pitch), 0), self.nx - 1)
         j = min(max(round((centre[1] - self.y0) / self.pitch), 0), self.ny - 1)
@@ -500,7 +500,7 @@ class Router:
             _via_arrays(cell, spec, [piece.bbox() for piece in turns.each()], VIA_ENDCAP)
             for spec, node, pin in route.pin_vias:
                 x, y = self.point(node)
-                overlap = db.Box(x - half, y - half, x + half, y + half) & _box(pin.box)
+                overlap = db.Box(x - half, y - half, x + half, y + half) & as_box(pin.box)
                 _via_array(cell, spec, overlap, VIA_ENCLOSURE, VIA_ENDCAP)
 
 
@@ -557,7 +557,8 @@ def _via_array(cell, spec, box, margin, long_margin=None):
             cell.shapes(layer).insert(db.Box(x, y, x + size, y + size))
 
 
-def _box(box):
+def as_box(box):
+    """A box in database units from a db.Box or from (x1, y1, x2, y2) in um."""
     if isinstance(box, db.Box):
         return box
     return db.Box(dbu(box[0]), dbu(box[1]), dbu(box[2]), dbu(box[3]))

@@ -240,7 +240,7 @@ def draw(layout, drawn):
                 continue
             net = item.ports[port]
             pins.setdefault(net, []).append(
-                Pin(net, f"{name}/{port}", metal, tuple(v * DBU for v in _corners(box.transformed(item.trans))))
+                Pin(net, f"{name}/{port}", metal, _um(box.transformed(item.trans)))
             )
 
     # VSS straps over the array rings

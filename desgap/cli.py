@@ -5,7 +5,8 @@ from pathlib import Path
 
 from desgap import design, gmid, kit, netlist, nodeset, spice
 from desgap.layout import devices, mos_cells, npn_array, resistor_array, top
-from desgap.rules import guard_ring
+from desgap.rules import cells as rule_cells
+from desgap.rules import guard_ring, latchup, wide_spacing
 
 GENERATOR = "desgap netlist"
 
@@ -106,7 +107,19 @@ def check_rules(values, folder, reports):
         expected = ring_expectations(name, folder / f"{name}.rings.json")
         arguments = [str(folder / f"{name}.gds"), *expected, "--json", str(reports / f"{name}.rings.json")]
         status = max(status, guard_ring.main(arguments))
-    return status
+    print()
+    return max(status, measure_layouts(folder, reports))
+
+
+def measure_layouts(folder, reports):
+    """LU.b and the wide-line spacing rules on the top cell of every GDS file in `folder`."""
+    def run():
+        layouts = sorted(Path(folder).glob("*.gds"))
+        if not layouts:
+            raise rule_cells.RuleError(f"no GDS file in {folder}")
+        return latchup.run(layouts, reports) + wide_spacing.run(layouts, reports)
+
+    return rule_cells.finish(run)
 
 
 def size(args):

@@ -76,3 +76,42 @@ Cases of the second review
      - The first start-up released at 4.3 % to 19.2 % of I0 (ss_lv at 125 C and ff_hv at -40 C), because its always-on sink of 20 narrow NMOS in series spreads threefold over the corners. With 32 pF on o1 the tail, held near that release current, charged o1 at about 0.6 uA, and the block settled in 24.7 us to 79.4 us over the 96 cases of the settling row, 24 of them above 50 us.
      - A release that tracks I0, and a boost to the tail while the start-up is on. Two copies of a branch source at I0/24 feed the diode MS5 and the node s. MS2, three units of MS5 above the rppd string RS, sinks from s and is held near n Vt ln 3 / RS above the release, which is then PTAT over rppd as I0 is. MSB adds to the tail while s is low, because near the release the pair sees only (1 - I/I0) Vt ln 8 at its input and passes little of its tail to o1. At zero current MKF holds s low while vref is below about half a volt.
      - Taken. ``desgap size --loop`` found the release, rising as at power-up, at 0.767 I0 (ss_lv, 125 C) to 1.082 I0 (tfast_pslow, -40 C) over the 24 corners and temperatures. The comparator has hysteresis, so where it lets go above I0 it stays off as the loop brings the current back, and in the closed loop MS3 carries at most 0.019 nA at I0. The start-up draws at most 0.86 uA after release (ff_hv, 125 C), vref at tt and 27 C moves by less than 0.1 uV without it, and the sizing's settling runs at four corners reached 17.3 us at worst (tt, -40 C, 10 pF, 10 us ramp). The first try, a kick of tens of nA into MS5 in place of the vref detector, needed a PMOS longer than the PCell's 10 um, and drawn as 80 devices of 0.3 um by 10 um in series it left the noise bench at sf and fs at 125 C unfinished after 90 s, because gmin stepping, which has no step bound, did the work. The pull-up of the vref detector is 20 such devices, each in a well of its own, since a shared well stalled the startup bench at -40 C.
+
+Own rule checks against the kit's deck
+--------------------------------------
+
+The project's own LU.b and wide-line spacing scripts (README, "Own rule checks") and the kit's deck, as signoff's drc runs it, agree on every cell and on the block: neither finds a violation. The own figures below are those of ``desgap rules`` in ``make test`` of the clean ``.ci/run`` of this issue, and the deck's are from signoff's drc in the same run. No cell is flagged by one and passed by the other.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 30 30
+
+   * - Rule
+     - Cell
+     - Own script
+     - Kit's deck
+   * - LU.b
+     - bandgap, bg_amp
+     - 0 violations, farthest N+ point 14.500 um from a tie
+     - clean
+   * - LU.b
+     - bg_startup, bg_npn
+     - 0 violations, 12.320 um and 2.100 um
+     - clean
+   * - M1.e
+     - bandgap, bg_npn
+     - 0 violations, closest pair 0.250 um
+     - clean
+   * - M2.e, M3.e
+     - bandgap
+     - 0 violations, closest pairs 0.700 um and 0.350 um
+     - clean
+   * - M4.e, M5.e, the .f rules, TM2.bR
+     - every cell
+     - 0 violations, no pair within 1 um past the limit
+     - clean
+
+Two differences of construction were read in the deck's text and were not run against the deck, because no layout of the project comes near them.
+
+1. The deck grows the ties in 0.5 um octagon steps to 20 um and flags an N+ area only when no part of it touches the grown ties. An area with one end within 20 um of a tie and its far end beyond would pass the deck, and the own script, which measures every point, fails it (test cases ``lu_b_corner_20.01_x`` and ``lu_b_between_ties_20.01_x``).
+2. The deck measures the space from the metal to its wide part with KLayout's default shielding. While the own script was written, the same call with shielding on did not report two 1 um Metal2 lines 0.235 um apart, because each line's own copy in the metal layer shields it, so two wide lines between the basic space of 0.21 um and 0.24 um would pass the deck. The own script measures without shielding (test case ``M2.e_two_wide_lines``).

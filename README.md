@@ -25,7 +25,7 @@ Only a last signoff line of SIGNOFF PASS means signed off. SIGNOFF OPEN means th
 | `desgap layout --out DIR` | designs/bandgap.json | DIR/CELL.gds for every drawn cell and for the top cell bandgap, DIR/CELL.rings.json, the rings that the guard ring check expects, and DIR/bandgap.routes.json, each route's length and the npn array's VSS return resistance |
 | `make schematic-values` | the schematics, signoff's benches | doc/bandgap.schematic.csv, every row at every corner on the schematic, for the datasheet |
 | `make extracted` | build/gds/bandgap.gds | build/extracted/bandgap.simulated.spice, signoff's extraction of the top cell without its shorted dummies |
-| `desgap rules` | build/gds | build/rules, the own guard ring check of every cell and every MOS group, in each cell's file and again in bandgap.gds |
+| `desgap rules` | build/gds | build/rules, the own guard ring check of every cell and every MOS group, in each cell's file and again in bandgap.gds, then LU.b and the wide-line spacing rules on the top cell of every GDS file there, with a table of the results |
 | `desgap datasheet` | designs/bandgap.json and the reports above, signoff's spec values | doc/bandgap.rst |
 
 `make` writes the netlists to build/netlist and copies them to netlist/, the schematics that signoff checks. signoff fails when the committed copies differ from a fresh build, so commit netlist/ and designs/bandgap.json together. The benches include netlist/bandgap.nodeset, so that each operating point starts near the block's own at 27 C. `desgap size` solves the operating point of each candidate netlist and gives the benches that nodeset in place of the committed one.
@@ -98,3 +98,22 @@ x and y are a matched pair. Once both are routed, the shorter one gets a detour 
 ## Extracted netlist
 
 signoff simulates the netlist that `extracted` names in signoff/bandgap.toml. `make extracted` runs signoff's own Magic extraction of bandgap with "rc" parasitics and drops every subcircuit instance whose terminals all lie on one net, the drawn dummies, which LVS drops as well. Such a device carries no current, but a shorted npn13G2 with the kit's self-heating drives ngspice into gmin stepping. The dc deck at tt took 69 s with the 108 shorted devices and 19 s without them, and gave the same tc_ppm of 17.9455 both ways (the deck of signoff's dc run at tt on the first routed layout, run again alone in its folder with ngspice). signoff still checks that this netlist matches the schematic and holds at least half of its own extraction's capacitance.
+
+## Own rule checks
+
+`desgap rules` measures two of the kit's rules again with the project's own KLayout scripts, desgap/rules/latchup.py and desgap/rules/wide_spacing.py, on every GDS file in build/gds, the block included. Each file is checked on its top cell of the file's name, or on its only top cell. Each writes one report a cell to build/rules (CELL.lu_b.json and CELL.wide_spacing.json), and the command prints one line a rule and cell with the number of shapes checked, the number of violations and the worst figure with its place in the cell's own coordinates, then one line a violation. `make test` runs the command, and it exits 1 on a violation and 2 when a check can't run.
+
+| Rule | Layer | Measured | Limit |
+|---|---|---|---|
+| LU.b | N+ active outside NWell | distance from every point of each N+ area to the nearest substrate tie | 20 um at most |
+| M1.e | Metal1 | space beside a line wider than 0.3 um over a parallel run longer than 1 um | 0.22 um at least |
+| M1.f, M2.f to M5.f | Metal1 to Metal5 | space beside a line wider than 10 um over a run longer than 10 um | 0.6 um at least |
+| M2.e to M5.e | Metal2 to Metal5 | space beside a line wider than 0.39 um over a run longer than 1 um | 0.24 um at least |
+| TM2.bR | TopMetal2 | space beside a line wider than 5 um over a run longer than 50 um | 5 um at least |
+
+The layers come by name from the kit's layer properties file, sg13g2.lyp, and the areas are derived as the kit's deck derives them. N+ active is Activ outside pSD and nSD.block, and a substrate tie is Activ inside pSD. Both exclude NWell and PWell.block. The farthest point of an N+ area from the ties need not be a corner; between two ties it lies half-way along an edge. latchup.py therefore halves each convex piece of the area until the bounds on its farthest point agree within 0.5 nm, with distances in database units, so a corner exactly 20 um from a tie passes and one at 20.01 um fails. The reported place is that farthest point.
+
+A line is wide where the line, shrunk by half the rule's width from each side, keeps any area, so a line of exactly 0.39 um is not wide and one of 0.395 um is. wide_spacing.py measures the Euclidean space from each wide part to all metal of the layer over facing edges whose projections overlap by more than the rule's run, without shielding: two wide lines too close are each the wide line beside the other. A report also gives the closest pair within 1 um past the limit, so a clean cell shows its margin.
+
+A layer missing from the layer map, a file that is not a readable GDS, a file with several top cells and none of its name, an empty cell and a report that can't be written each fail the check. An area whose bounds still lie on both sides of 20 um after 20000 halvings fails as undecided. tests/cases/rules/cases.json holds the test layouts, each at a limit and one 5 nm grid step past it along x and along y, and is written by tests/cases/rules/make_cases.py beside it.
+

@@ -162,6 +162,13 @@ def test_garbled_layer_map_fails(tmp_path):
         cells.read_layer_map(mapping)
     with pytest.raises(RuleError, match="cannot read the layer map"):
         cells.read_layer_map(tmp_path / "missing.lyp")
+    mapping.write_text("<layer-properties><properties><name>Activ.drawing</name><source>one/0@1</source>"
+                       "</properties></layer-properties>")
+    with pytest.raises(RuleError, match="cannot read the source 'one/0@1' of Activ.drawing"):
+        cells.read_layer_map(mapping)
+    mapping.write_text("<layer-properties></layer-properties>")
+    with pytest.raises(RuleError, match="names no layer"):
+        cells.read_layer_map(mapping)
 
 
 def unreadable(tmp_path, layer_map):

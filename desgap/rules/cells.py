@@ -1,3 +1,4 @@
+import argparse
 import json
 import math
 import sys
@@ -54,8 +55,7 @@ def resolve(layer_map, names):
     return {name: layer_map[name] for name in names}
 
 
-def read_top(path):
-    """(layout, cell) of a GDS file: the top cell named as the file, else its only top cell, which must hold a shape."""
+def read_layout(path):
     path = Path(path)
     if not path.is_file():
         raise RuleError(f"cannot read {path}: no such file")
@@ -68,6 +68,13 @@ def read_top(path):
     except RuntimeError as error:
         reason = str(error).splitlines()[0] if str(error) else type(error).__name__
         raise RuleError(f"cannot read {path}: {reason}") from error
+    return layout
+
+
+def read_top(path):
+    """(layout, cell) of a GDS file: the top cell named as the file, else its only top cell, which must hold a shape."""
+    path = Path(path)
+    layout = read_layout(path)
     tops = layout.top_cells()
     named = [cell for cell in tops if cell.name == path.stem]
     if named:
@@ -176,3 +183,13 @@ def finish(run):
         return 2
     print("\n".join(table(results)))
     return status(results)
+
+
+def command(module, description, run, argv=None):
+    """The command line of a rule script: GDS files, a report folder and the layer map, then `run` on them."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m {module}", description=description)
+    parser.add_argument("gds", nargs="+", help="GDS files, each checked on its top cell")
+    parser.add_argument("--out", default="build/rules", help="folder of the reports")
+    parser.add_argument("--layer-map", help="the kit's layer properties file (default: the kit's sg13g2.lyp)")
+    args = parser.parse_args(argv)
+    return finish(lambda: run(args.gds, args.out, args.layer_map))

@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from desgap.layout import layers as L
+from desgap.rules import cells
 
 DEVICES = ("npn13G2", "rppd", "nmosHV", "pmosHV", "cmim")
 TAPS = {"p": "ptap", "n": "ntap"}
@@ -28,7 +29,6 @@ CONTACT_GAP = 5.0
 # gaps up to twice this are bridged when telling an open ring from no ring at all
 OPEN_GAP = 2.0
 
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 
 class GuardRingError(RuntimeError):
@@ -218,19 +218,10 @@ def with_coverage(expectations):
 
 
 def read_gds(path):
-    path = Path(path)
-    if not path.is_file():
-        raise GuardRingError(f"cannot read {path}: no such file")
-    with path.open("rb") as stream:
-        if stream.read(len(GDS_HEADER)) != GDS_HEADER:
-            raise GuardRingError(f"cannot read {path}: not a GDS file")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as exc:
-        reason = str(exc).splitlines()[0] if str(exc) else type(exc).__name__
-        raise GuardRingError(f"cannot read {path}: {reason}") from exc
-    return layout
+        return cells.read_layout(path)
+    except cells.RuleError as error:
+        raise GuardRingError(str(error)) from error
 
 
 def check_cell(layout, expectation, contact_gap=CONTACT_GAP):

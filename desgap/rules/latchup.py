@@ -1,4 +1,3 @@
-import argparse
 import heapq
 import sys
 from pathlib import Path
@@ -201,15 +200,8 @@ def run(paths, out, layer_map=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m desgap.rules.latchup",
-        description=f"Measure every point of N+ active outside NWell against {LIMIT:g} um to the nearest substrate tie.",
-    )
-    parser.add_argument("gds", nargs="+", help="GDS files, each checked on its top cell")
-    parser.add_argument("--out", default="build/rules", help="folder of the reports")
-    parser.add_argument("--layer-map", help="the kit's layer properties file (default: the kit's sg13g2.lyp)")
-    args = parser.parse_args(argv)
-    return cells.finish(lambda: run(args.gds, args.out, args.layer_map))
+    description = f"Measure every point of N+ active outside NWell against {LIMIT:g} um to the nearest substrate tie."
+    return cells.command("desgap.rules.latchup", description, run, argv)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,3 @@
-import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -47,7 +46,7 @@ def wide_part(metal, width):
 
 
 def overlap(pair):
-    """(run, x, y) of an edge pair: the overlap of the second edge projected on the first, and the middle of the gap there."""
+    """(run, x, y) of an edge pair: the overlap of the second edge projected on the first, and the gap's middle there."""
     first, second = pair.first, pair.second
     dx, dy = first.dx(), first.dy()
     length = (dx * dx + dy * dy) ** 0.5
@@ -126,15 +125,8 @@ def run(paths, out, layer_map=None, rules=RULES):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m desgap.rules.wide_spacing",
-        description="Measure the space beside wide metal lines against the kit's wide-line rules.",
-    )
-    parser.add_argument("gds", nargs="+", help="GDS files, each checked on its top cell")
-    parser.add_argument("--out", default="build/rules", help="folder of the reports")
-    parser.add_argument("--layer-map", help="the kit's layer properties file (default: the kit's sg13g2.lyp)")
-    args = parser.parse_args(argv)
-    return cells.finish(lambda: run(args.gds, args.out, args.layer_map))
+    description = "Measure the space beside wide metal lines against the kit's wide-line rules."
+    return cells.command("desgap.rules.wide_spacing", description, run, argv)
 
 
 if __name__ == "__main__":

@@ -54,6 +54,15 @@ def latchup_cases():
             cases.append(case(f"lu_b_between_ties_{distance:.2f}_{orientation}", [(ACTIV, nplus + ties), (PSD, ties)],
                               {"LU.b": int(distance > 20)}, distance))
 
+    # a bar clear of one tie: no halving of its box falls on the farthest point, which the search must close in on
+    for orientation in ("x", "y"):
+        ties = [[-2, 0, 0, 2], [40, 0, 42, 2]]
+        nplus = [[0.5, 0.5, 40, 1.5]]
+        if orientation == "y":
+            ties, nplus = transposed(ties), transposed(nplus)
+        cases.append(case(f"lu_b_between_ties_offset_20.00_{orientation}", [(ACTIV, nplus + ties), (PSD, ties)],
+                          {"LU.b": 0}, 20.0))
+
     # two areas past the limit, 21 um and 22 um from the tie, in both orders
     near, far = [[20, 0, 21, 1]], [[-24, 0, -23, 1]]
     ties = [[-2, 0, 0, 1]]
